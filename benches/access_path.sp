@@ -1,0 +1,66 @@
+riegroundsram read access: row 14 then row 15, all sixteen slices reading
+.include spice/rgs_core.spice
+.include spice/rgs_row_wires.spice
+.include spice/rgs_column_wires.spice
+.include spice/rgs_control_wires.spice
+.include benches/q_load.spice
+
+vvdd vdd 0 {vdd}
+
+* clock rising at 2 ns and 12 ns, the address moving from 14 to 15 one setup time before the second edge
+vclk clk_drive 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0)
+rclk clk_drive clk 50
+va0 a0_drive 0 pwl(0 0 11n 0 11.1n {vdd})
+ra0 a0_drive a0 50
+va1 a1_drive 0 {vdd}
+ra1 a1_drive a1 50
+va2 a2_drive 0 {vdd}
+ra2 a2_drive a2 50
+va3 a3_drive 0 {vdd}
+ra3 a3_drive a3 50
+vlow low_drive 0 0
+rlow low_drive low 50
+
+xcore vdd 0 clk low low low a0 a1 a2 a3
++ low low low low low low low low low low low low low low low low
++ low low low low low low
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rgs_core
+
+xqload0 q0 vdd rgs_q_load
+xqload1 q1 vdd rgs_q_load
+xqload2 q2 vdd rgs_q_load
+xqload3 q3 vdd rgs_q_load
+xqload4 q4 vdd rgs_q_load
+xqload5 q5 vdd rgs_q_load
+xqload6 q6 vdd rgs_q_load
+xqload7 q7 vdd rgs_q_load
+xqload8 q8 vdd rgs_q_load
+xqload9 q9 vdd rgs_q_load
+xqload10 q10 vdd rgs_q_load
+xqload11 q11 vdd rgs_q_load
+xqload12 q12 vdd rgs_q_load
+xqload13 q13 vdd rgs_q_load
+xqload14 q14 vdd rgs_q_load
+xqload15 q15 vdd rgs_q_load
+
+.option klu
+.tran 10p 20n
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+.meas tran t_clk when v(clk)={vdd/2} rise=2
+.meas tran t_q0 when v(q0)={vdd/2} cross=1 td=12n
+.meas tran t_q1 when v(q1)={vdd/2} cross=1 td=12n
+.meas tran t_q2 when v(q2)={vdd/2} cross=1 td=12n
+.meas tran t_q3 when v(q3)={vdd/2} cross=1 td=12n
+.meas tran t_q4 when v(q4)={vdd/2} cross=1 td=12n
+.meas tran t_q5 when v(q5)={vdd/2} cross=1 td=12n
+.meas tran t_q6 when v(q6)={vdd/2} cross=1 td=12n
+.meas tran t_q7 when v(q7)={vdd/2} cross=1 td=12n
+.meas tran t_q8 when v(q8)={vdd/2} cross=1 td=12n
+.meas tran t_q9 when v(q9)={vdd/2} cross=1 td=12n
+.meas tran t_q10 when v(q10)={vdd/2} cross=1 td=12n
+.meas tran t_q11 when v(q11)={vdd/2} cross=1 td=12n
+.meas tran t_q12 when v(q12)={vdd/2} cross=1 td=12n
+.meas tran t_q13 when v(q13)={vdd/2} cross=1 td=12n
+.meas tran t_q14 when v(q14)={vdd/2} cross=1 td=12n
+.meas tran t_q15 when v(q15)={vdd/2} cross=1 td=12n
+.end

@@ -1,0 +1,63 @@
+"""Counts the wrong bits of the macro bench's reads, strobed at the read-access limit."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+from rgs.waveform import WaveformError, read_table, sample
+
+BITS = 16
+COUNTED = {
+    "errors": ("wake", "retention", "function"),
+    "sleep_errors": ("wake", "retention"),
+    "wake_errors": ("wake",),
+}
+
+
+def read_expectations(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise WaveformError(f"{path}: no reads")
+    try:
+        return [(float(row["strobe_ns"]) * 1e-9, int(row["data"], 16), row["group"]) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise WaveformError(f"{path}: garbled row ({error})") from None
+
+
+def wrong_bits(table, strobe, expected, vdd):
+    word = 0
+    for bit in range(BITS):
+        if sample(table, f"v(q{bit})", strobe) > vdd / 2:
+            word |= 1 << bit
+    return bin(word ^ expected).count("1")
+
+
+def count(table, reads, vdd):
+    per_group = {}
+    for strobe, expected, group in reads:
+        per_group[group] = per_group.get(group, 0) + wrong_bits(table, strobe, expected, vdd)
+    return {figure: sum(per_group.get(group, 0) for group in groups) for figure, groups in COUNTED.items()}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"macro_post: needs SIGNOFF_DIR and SIGNOFF_VDD ({error})")
+    try:
+        table = read_table(folder / "macro_q.txt")
+        figures = count(table, read_expectations("benches/macro_reads.csv"), vdd)
+    except WaveformError as error:
+        sys.exit(f"macro_post: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Types out the macro bench's stimulus (benches/macro_stimulus.spice) and its expected reads (benches/macro_reads.csv)."""
+
+import csv
+import sys
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD = 10.0       # ns
+EDGE = 0.1          # ns, every input and the clock
+SETUP = 1.0         # inputs settle this long before the clock rises
+HOLD = 0.3          # and flip to their complement this long after it
+STROBE = 4.0        # read-access limit
+FIRST_RISE = 5.0
+SLEEP_NS = 10000.0
+RUNNING_IN_SLEEP = 5
+TSTEP = 2.0         # ns, the largest step; a functional run, timing figures come from the short benches
+WATCHED_ROW = 5
+
+CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
+PRESET = [0x0F0F if word % 2 == 0 else 0xF0F0 for word in range(WORDS)]
+MASK = (1 << BITS) - 1
+
+
+def schedule():
+    """Operations in order: (kind, address, data, group); group names the figure a checked read counts in."""
+    ops = [("read", word, PRESET[word], "wake" if word == 0 else "retention") for word in range(WORDS)]
+    ops += [("write", word, CHECKERBOARD[word], "") for word in range(WORDS)]
+    ops.append(("read", 1, CHECKERBOARD[1], ""))
+    for word in range(WORDS):
+        ops.append(("read", word, CHECKERBOARD[word], "function"))
+        ops.append(("write", word, CHECKERBOARD[word] ^ MASK, "active"))
+    ops.append(("read", 1, CHECKERBOARD[1] ^ MASK, "enter_sleep"))
+    ops.append(("sleep", 0, 0, ""))
+    ops += [("read", word, CHECKERBOARD[word] ^ MASK, "wake" if word == 0 else "retention") for word in range(WORDS)]
+    return ops
+
+
+class Waves:
+    def __init__(self):
+        self.points = {}
+
+    def set(self, name, time, level):
+        points = self.points.setdefault(name, [(0.0, level)])
+        if points[-1][1] == level:
+            return
+        if time <= points[-1][0]:
+            raise ValueError(f"{name}: edge at {time} ns is not after {points[-1][0]} ns")
+        points.append((time, points[-1][1]))
+        points.append((time + EDGE, level))
+
+    def spice(self, name, level_name="vdd"):
+        body = " ".join(f"{time:.4f}n {{{level}*{level_name}}}" for time, level in self.points[name])
+        return f"v{name} {name}_drive 0 pwl({body})\nr{name} {name}_drive {name} 50"
+
+
+def build():
+    waves, reads, rises, marks = Waves(), [], [], {}
+    inputs = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["we"]
+    for name in inputs + ["clk", "tm"]:
+        waves.set(name, 0.0, 0)
+    waves.set("sleep", 0.0, 1)
+
+    def drive(values, time):
+        for name, level in values.items():
+            waves.set(name, time, level)
+
+    def levels(kind, address, data):
+        values = {f"a{bit}": (address >> bit) & 1 for bit in range(4)}
+        values |= {f"d{bit}": (data >> bit) & 1 for bit in range(BITS)}
+        values["we"] = int(kind == "write")
+        return values
+
+    time, held = FIRST_RISE, None
+    for kind, address, data, group in schedule():
+        if kind == "sleep":
+            marks["sleep_start"] = time - PERIOD + HOLD
+            time += SLEEP_NS - RUNNING_IN_SLEEP * PERIOD
+            # five whole periods, ending before SLEEP falls
+            marks["running_start"] = time - 2.0
+            marks["running_end"] = time - 2.0 + RUNNING_IN_SLEEP * PERIOD
+            for _ in range(RUNNING_IN_SLEEP):
+                waves.set("clk", time, 1)
+                waves.set("clk", time + PERIOD / 2, 0)
+                time += PERIOD
+            waves.set("sleep", time - SETUP, 0)
+            marks["wake"] = time - SETUP
+            continue
+
+        values = levels(kind, address, data if kind == "write" else (held or 0))
+        if time - SETUP > 0:
+            drive(values, time - SETUP)
+        else:
+            for name, level in values.items():
+                waves.points[name] = [(0.0, level)]
+        if time == FIRST_RISE:
+            waves.set("sleep", time - SETUP, 0)
+            marks["first_wake"] = time - SETUP
+
+        waves.set("clk", time, 1)
+        waves.set("clk", time + PERIOD / 2, 0)
+        rises.append((time, kind, address))
+        if group == "enter_sleep":
+            waves.set("sleep", time + HOLD, 1)
+        elif group not in ("function", "active"):
+            # the hold check stays out of the active-current window, where it would double the input activity
+            drive({name: 1 - level for name, level in values.items()}, time + HOLD)
+        if kind == "read":
+            reads.append((round(time + STROBE, 4), address, data, group))
+        if kind == "write":
+            held = data
+        if group == "active":
+            marks.setdefault("active_start", time - PERIOD)
+            marks["active_end"] = time + PERIOD
+        time += PERIOD
+    marks["stop"] = time
+    return waves, reads, rises, marks
+
+
+def stimulus(waves, marks, rises):
+    core = "xmacro.xcore"
+    out = ["* generated by tools/gen_macro_bench.py, do not edit", "", "* inputs through 50 ohm with 100 ps edges"]
+    for name in waves.points:
+        out.append(waves.spice(name))
+
+    out += ["", "* q loads"]
+    out += [f"xqload{bit} q{bit} vdd rgs_q_load" for bit in range(BITS)]
+
+    out += ["", "* settled sleep state: the preset pattern in every cell, q holding the complement of word 0"]
+    for word in range(WORDS):
+        for bit in range(BITS):
+            level = (PRESET[word] >> bit) & 1
+            cell = f"{core}.xcolumn{bit}.x{word}"
+            out.append(f".nodeset v({cell}.q)={{{level}*vdd}} v({cell}.qb)={{{1 - level}*vdd}}")
+
+    for bit in range(BITS):
+        level = ((PRESET[0] ^ MASK) >> bit) & 1
+        latch = f"{core}.xdout{bit}"
+        out.append(f".nodeset v({latch}.qs)={{{level}*vdd}} v({latch}.qr)={{{1 - level}*vdd}}")
+
+    registers = [(f"a{bit}", f"ar{bit}") for bit in range(4)] + [(f"d{bit}", f"dr{bit}") for bit in range(BITS)]
+    out += [f".nodeset v({core}.{output})=0 v({core}.xreg_{name}.s1)={{vdd}}" for name, output in registers + [("we", "we_r")]]
+
+    out.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " i(vvdd)")
+    out.append(".save " + " ".join(f"v({core}.vgf{row})" for row in range(WORDS)) + f" v({core}.vg{WATCHED_ROW}_15)")
+    return out
+
+
+def control(marks, rises):
+    """The run and its measures; they sit in .control because batch mode evaluates dot measures twice."""
+    core = "xmacro.xcore"
+    out = [".control", f"tran {TSTEP}n {marks['stop']:.4f}n"]
+    out.append("* supply currents")
+    out.append(f"meas tran i_active avg i(vvdd) from={marks['active_start']:.4f}n to={marks['active_end']:.4f}n")
+    out.append(f"meas tran i_sleep avg i(vvdd) from={marks['running_start']:.4f}n to={marks['running_end']:.4f}n")
+    out.append("let i_active_ua = -i_active * 1e6")
+    out.append("let i_sleep_ua = -i_sleep * 1e6")
+    out.append("print i_active_ua i_sleep_ua")
+
+    out.append("* virtual grounds: settled sleep level, at the second wake, and during an all-bit write")
+    out.append(f"let vg_dc_all = vector({WORDS})")
+    for row in range(WORDS):
+        node = f"v({core}.vgf{row})"
+        out.append(f"meas tran vg{row}_dc find {node} at=1p")
+        out.append(f"meas tran vg{row}_first_wake find {node} at={marks['first_wake']:.4f}n")
+        out.append(f"meas tran vg{row}_wake find {node} at={marks['wake']:.4f}n")
+        out.append(f"let vg{row}_dc_mv = vg{row}_dc * 1000")
+        out.append(f"let vg{row}_wake_mv = vg{row}_wake * 1000")
+        out.append(f"let vg{row}_first_wake_mv = vg{row}_first_wake * 1000")
+        out.append(f"let vg_dc_all[{row}] = vg{row}_dc")
+        out.append(f"print vg{row}_dc_mv vg{row}_first_wake_mv vg{row}_wake_mv")
+    out.append("let vg_sleep_min_mv = vecmin(vg_dc_all) * 1000")
+    out.append("let vg_sleep_max_mv = vecmax(vg_dc_all) * 1000")
+    write = next(time for time, kind, address in rises[2 * WORDS + 1:] if kind == "write" and address == WATCHED_ROW)
+    out.append(f"meas tran vg_write max v({core}.vg{WATCHED_ROW}_15) from={write:.4f}n to={write + PERIOD / 2:.4f}n")
+    out.append("let vg_write_mv = vg_write * 1000")
+    out.append("print vg_sleep_min_mv vg_sleep_max_mv vg_write_mv")
+
+    out.append("* q waveforms for the read checks")
+    out.append("set wr_singlescale")
+    out.append("set wr_vecnames")
+    out.append("wrdata macro_q.txt " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+    out.append("shell sh $ROOT/benches/cpu_seconds.sh")
+    out.append(".endc")
+    return out
+
+
+def deck(marks, rises):
+    out = ["riegroundsram macro: wake from settled sleep, checkerboard and inverse, sleep and wake",
+           "* generated by tools/gen_macro_bench.py, do not edit"]
+    out += [f".include spice/{name}.spice" for name in
+            ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
+    out += [".include benches/q_load.spice", ".include benches/macro_stimulus.spice", "",
+            ".option klu gmin=1e-15", "", "vvdd vdd 0 {vdd}",
+            "xmacro vdd 0 clk sleep tm we " + " ".join(f"a{bit}" for bit in range(4)),
+            "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
+            "+ " + " ".join(f"q{bit}" for bit in range(BITS)) + " bist_done bist_pass rgs_macro", ""]
+    out += control(marks, rises)
+    out.append(".end")
+    return out
+
+
+def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(".")
+    waves, reads, rises, marks = build()
+    (root / "benches/macro_stimulus.spice").write_text("\n".join(stimulus(waves, marks, rises)) + "\n")
+    (root / "benches/macro.sp").write_text("\n".join(deck(marks, rises)) + "\n")
+    with open(root / "benches/macro_reads.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["strobe_ns", "address", "data", "group"])
+        for strobe, address, data, group in reads:
+            writer.writerow([f"{strobe:.4f}", address, f"0x{data:04X}", group])
+
+
+if __name__ == "__main__":
+    main()
