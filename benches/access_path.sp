@@ -44,23 +44,5 @@ xqload14 q14 vdd rgs_q_load
 xqload15 q15 vdd rgs_q_load
 
 .option klu
-.tran 10p 20n
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
-.meas tran t_clk when v(clk)={vdd/2} rise=2
-.meas tran t_q0 when v(q0)={vdd/2} cross=1 td=12n
-.meas tran t_q1 when v(q1)={vdd/2} cross=1 td=12n
-.meas tran t_q2 when v(q2)={vdd/2} cross=1 td=12n
-.meas tran t_q3 when v(q3)={vdd/2} cross=1 td=12n
-.meas tran t_q4 when v(q4)={vdd/2} cross=1 td=12n
-.meas tran t_q5 when v(q5)={vdd/2} cross=1 td=12n
-.meas tran t_q6 when v(q6)={vdd/2} cross=1 td=12n
-.meas tran t_q7 when v(q7)={vdd/2} cross=1 td=12n
-.meas tran t_q8 when v(q8)={vdd/2} cross=1 td=12n
-.meas tran t_q9 when v(q9)={vdd/2} cross=1 td=12n
-.meas tran t_q10 when v(q10)={vdd/2} cross=1 td=12n
-.meas tran t_q11 when v(q11)={vdd/2} cross=1 td=12n
-.meas tran t_q12 when v(q12)={vdd/2} cross=1 td=12n
-.meas tran t_q13 when v(q13)={vdd/2} cross=1 td=12n
-.meas tran t_q14 when v(q14)={vdd/2} cross=1 td=12n
-.meas tran t_q15 when v(q15)={vdd/2} cross=1 td=12n
 .end

@@ -142,3 +142,46 @@ Findings on the plan
      - minor
      - The footer's off-current is held well below the row's cell leakage.
      - The macro bench prints every VG at the settled sleep point.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The controller's clock is enabled by the latched TM, whose latch is open while CLK is low, which is the
+       active phase of a falling-edge controller. TM rising 1.0 ns before a CLK rise releases the reset and makes a
+       clock edge at once, with a pulse of about 1 ns.
+     - serious
+     - The controller's clock enable must pass a second latch, open while CLK is high, and its reset must release at
+       least half a cycle before its first edge. The rule is part of the controller's entry in the pending list.
+     - Open with the controller: bist_cosim must start with TM low and raise it 1.0 ns before CLK.
+   * - S2
+     - A wiring slip that leaves every footer on passes every row of the specification, since sleep current at ff
+       stays near 0.2 uA and retention only gets easier. A clamp that settles at 0.1 V also passes.
+     - serious
+     - Three rows of the project's own: write_footer_release (VG at the far cell rises at least 100 mV while all
+       sixteen bits flip with the normal window), and sleep_vg_low and sleep_vg_high (every settled sleep VG within
+       250 to 550 mV at ff).
+     - The write and macro benches. The bound under TM waits for the controller's test mode.
+   * - S3
+     - Under TM the footer is back on by wordline 50%, so a TM write is about as hard as a one-bit field write, and a
+       cell that only just flips passes both.
+     - serious
+     - Under TM the write wordline also ends earlier, 1.38 ns against 1.62 ns after the CLK edge at tt in a scratch
+       deck of the timing chain.
+     - Open: the short transistor run with a weakened cell that passes one-bit field writes and must fail the TM
+       write needs the controller's test mode.
+   * - S4
+     - No input hold time is stated or exercised, and the registers sample on a gated clock that lags the pin.
+     - serious
+     - The pin table states a hold time of 0.3 ns. The macro bench flips A, D and WE to their complements 0.3 ns
+       after every rising edge of CLK, outside the active-current window.
+     - The macro bench at every corner.

@@ -48,7 +48,14 @@ def own_lines(path):
 
 def shift_alter(device, shift_mv):
     path = f"@m.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-    return [f"let old_delvto = {path}", f"alter {path} = old_delvto + {shift_mv / 1000:.6f}"]
+    return [f"let old_delvto = {path}", f"alter {path} = old_delvto + {shift_mv / 1000:.6f}",
+            f"let shift_applied_mv = ({path} - old_delvto) * 1000", "print shift_applied_mv"]
+
+
+def check_shift(found, shift_mv):
+    applied = require(found, ["shift_applied_mv"])[0]
+    if abs(applied - shift_mv) > 0.01:
+        raise SimulationError(f"the sense device took a shift of {applied:.3f} mV, not {shift_mv:.3f} mV")
 
 
 def calibration_deck(environment, shift_mv):
@@ -87,7 +94,10 @@ def access_deck(environment, data_bit, shift_mv):
         for row, level in ((15, data_bit), (14, 1 - data_bit)):
             cell = f"xcore.xcolumn{bit}.x{row}"
             lines.append(f".ic v({cell}.q)={level * vdd} v({cell}.qb)={(1 - level) * vdd}")
-    lines += [".control", "set num_threads=1", *shift_alter(SENSE_DEVICE, shift_mv), "run", ".endc", ".end"]
+    lines += [".csparam half_supply = {vdd/2}", ".control", "set num_threads=1", *shift_alter(SENSE_DEVICE, shift_mv),
+              "tran 10p 20n", "meas tran t_clk when v(clk)=half_supply rise=2"]
+    lines += [f"meas tran t_q{bit} when v(q{bit})=half_supply cross=1 td=12n" for bit in range(BITS)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", word
 
 
@@ -127,7 +137,9 @@ def main():
         times = {}
         for data_bit, name in ((1, "pos"), (0, "neg")):
             deck, _ = access_deck(environment, data_bit, figures[f"shift_{name}_mv"])
-            times[data_bit] = last_bit_ns(run_deck(deck, folder, f"read{data_bit}"))
+            found = run_deck(deck, folder, f"read{data_bit}")
+            check_shift(found, figures[f"shift_{name}_mv"])
+            times[data_bit] = last_bit_ns(found)
     except SimulationError as error:
         sys.exit(f"access: {error}")
 

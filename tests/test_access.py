@@ -67,3 +67,14 @@ def test_calibration_reaches_both_signs(target):
 def test_calibration_refuses_a_falling_offset():
     with pytest.raises(SimulationError):
         calibrate(lambda shift: -shift, 50.0)
+
+
+def test_shift_that_did_not_land_fails():
+    from rgs.access import check_shift
+    check_shift({"shift_applied_mv": 50.0}, 50.0)
+    with pytest.raises(SimulationError):
+        check_shift({"shift_applied_mv": 0.0}, 50.0)
+    with pytest.raises(SimulationError):
+        check_shift({"shift_applied_mv": -50.0}, 50.0)
+    with pytest.raises(SimulationError):
+        check_shift({}, 50.0)

@@ -127,20 +127,18 @@ def stimulus(waves, marks, rises):
     out += ["", "* q loads"]
     out += [f"xqload{bit} q{bit} vdd rgs_q_load" for bit in range(BITS)]
 
+    # the high node of every latch is held through the operating point and released at the start: a nodeset is only
+    # a guess, and with VG floating in sleep it let whole rows settle metastable
     out += ["", "* settled sleep state: the preset pattern in every cell, q holding the complement of word 0"]
     for word in range(WORDS):
         for bit in range(BITS):
-            level = (PRESET[word] >> bit) & 1
-            cell = f"{core}.xcolumn{bit}.x{word}"
-            out.append(f".nodeset v({cell}.q)={{{level}*vdd}} v({cell}.qb)={{{1 - level}*vdd}}")
-
+            node = "q" if (PRESET[word] >> bit) & 1 else "qb"
+            out.append(f".ic v({core}.xcolumn{bit}.x{word}.{node})={{vdd}}")
     for bit in range(BITS):
-        level = ((PRESET[0] ^ MASK) >> bit) & 1
-        latch = f"{core}.xdout{bit}"
-        out.append(f".nodeset v({latch}.qs)={{{level}*vdd}} v({latch}.qr)={{{1 - level}*vdd}}")
-
-    registers = [(f"a{bit}", f"ar{bit}") for bit in range(4)] + [(f"d{bit}", f"dr{bit}") for bit in range(BITS)]
-    out += [f".nodeset v({core}.{output})=0 v({core}.xreg_{name}.s1)={{vdd}}" for name, output in registers + [("we", "we_r")]]
+        node = "qs" if ((PRESET[0] ^ MASK) >> bit) & 1 else "qr"
+        out.append(f".ic v({core}.xdout{bit}.{node})={{vdd}}")
+    registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["we"]
+    out += [f".ic v({core}.xreg_{name}.s1)={{vdd}}" for name in registers]
 
     out.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " i(vvdd)")
     out.append(".save " + " ".join(f"v({core}.vgf{row})" for row in range(WORDS)) + f" v({core}.vg{WATCHED_ROW}_15)")

@@ -1,0 +1,123 @@
+# riegroundsram
+
+riegroundsram is a 16-word by 16-bit synchronous SRAM hard macro on SKY130 for configuration and scratch storage
+in an FPGA fabric. Every access reads or writes a whole row, so there is no column multiplexer and no half-selected
+cell. The storage inverters of each row return to ground through the row's own virtual ground VG, which a row
+footer (nfet_01v8) connects to VSS. While a row is written, the timing chain switches its footer off, so the cells'
+pull-downs stop fighting the write drivers. In sleep every footer is off, and a diode-connected nfet clamp lets each
+VG settle near 0.4 V, which cuts the array's leakage while the data is kept.
+
+This is the first transistor-level cut. Every block is built from kit devices and simulated as transistors, and
+the whole macro writes and reads at the typical corner. The layout, the March C- controller and the Python model
+are not built yet. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+
+## Block diagram
+
+```
+ CLK  SLEEP  TM           A[3:0]  WE  D[15:0]          (TA TD TWE from the controller, tied low for now)
+  |     |    |               |    |     |
+  v     v    v               v    v     v
+ +----------------------+   +------------------------------+
+ | rgs_timing           |   | rgs_inreg x21                |
+ | mode latch (open     |-->| test-input mux on TML,       |
+ | while CLK is low),   |   | register on GCLK             |
+ | clock gate, chain    |   +---+--------------+-----------+
+ +--+---+---+---+---+---+       | A            | WE, D
+  PRE_B WLEN SE WEN WFOOT SLP   v              |
+    |    |   |   |   |    |  +-----------+     |       +---------------------------------+
+    |    +---|---|---+----+->| rgs_predec|     |  WL   | rgs_column x16                  |
+    |        |   |           | x2        |     |  VG   | 16 rgs_bitcell, rgs_precharge,  |
+    |        |   |           | rgs_rowdec|------------>| rgs_write_driver, rgs_sense_amp |
+    |        |   |           | rgs_footer|     |       +----------------+----------------+
+    |        |   |           | x16       |     |                        | SET_B, RST_B
+    +--------+---+---------->+-----------+     +------->                v
+                                                             rgs_dout x16 (SR latch, Q driver) --> Q[15:0]
+```
+
+## Results
+
+Figures from the first run of each bench, all on the schematic (no layout is extracted yet) at the corner named.
+The CPU seconds are those that each bench prints. `signoff run` repeats all of them at every corner and sample
+that the rows ask for, and its report is the reference (build/signoff/riegroundsram/report.json after a run).
+
+| Row | Limit | Figure | Bench, corner, run | Status |
+| --- | --- | --- | --- | --- |
+| function_typical | 0 bits | see below | macro, tt | see below |
+| read_access | 4.0 ns | 1.813 ns | access, tt, `signoff sim ... access --corner tt` | met on the schematic |
+| read_access_stretch | 3.0 ns | 1.813 ns | access, tt | met on the schematic (stretch) |
+| write_time | 0.8 ns | 0.184 ns one bit, 0.168 ns all bits | write, tt, no mismatch | met on the schematic |
+| sense_offset | plus and minus 50 mV, 3 sigma | -30.6 to +24.3 mV (mean -3.2 mV, sigma 9.1 mV) | sense, tt, 40 samples | met |
+| read_snm | 100 mV | 428.7 mV worst (-40 C), 428.9 mV worst (125 C) | snm, tt, 1.62 V, 40 samples | met on the schematic |
+| active_current | 300 uA | 462.6 uA | macro, tt | missed |
+| sleep_current | 5 uA | ff figure from `signoff run` | macro, ff | see pending |
+| sleep_retention | 0 bits | see below | macro | see below |
+| wake_read | 0 bits | see below | macro | see below |
+| function, function_mismatch | 0 bits | all corners, two samples | macro | from `signoff run` |
+| model_access | 15% | none | access | not built |
+| bist rows | | none | | not built |
+
+The model rows and the controller rows stand in the pending list until those parts exist.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the project's machines and is not part of
+this repository. It runs every bench of [signoff/riegroundsram.toml](signoff/riegroundsram.toml) at the corners
+and samples that the specification's limits ask for, and holds each figure to its limit. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which is the state of this first cut.
+
+## Getting started
+
+On a fresh machine of the project's kind (ngspice, xschem, signoff and the SKY130 PDK under `$PDK_ROOT`), the main
+job is the whole macro at the typical corner, which prints its figures:
+
+    python3 -m pip install -r requirements.txt && make macro
+
+The tests are the project's own unit tests and `signoff run` on every configuration in signoff/:
+
+    python3 -m pip install -r requirements.txt && make check
+
+CI runs `.ci/run`, which installs the Python packages, builds the netlists from the schematics, prints the pending
+list and then runs `make check`.
+
+## Pins
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| CLK | input | 100 MHz, the rising edge starts an access |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| WE | input | high for a write, low for a read |
+| SLEEP | input | high puts the macro in retention |
+| TM | input | high hands the macro to the March C- controller and overrides SLEEP |
+| Q[15:0] | output | read data, held from the last read through writes and sleep |
+| BIST_DONE, BIST_PASS | output | controller flags, tied low until the controller is placed |
+
+Inputs must be stable from 1.0 ns before the rising edge of CLK (setup) to 0.3 ns after it (hold). The macro bench
+drives every input through 50 ohm with 100 ps edges and flips A, D and WE to their complements 0.3 ns after each
+rising edge of CLK outside the active-current window. SLEEP and TM are latched while CLK is low, so an edge of
+either while CLK is high takes effect at the falling edge. TM must be low for at least two rising edges after
+power-up.
+
+## Benches
+
+| Bench | What it runs | Rows | CPU a run |
+| --- | --- | --- | --- |
+| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, and the project's sleep_vg rows | see below |
+| access | the whole core reading row 14 then row 15, for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch | 240 s at tt |
+| write | one written row across sixteen slices, the far slice whole, with the timing chain, decoder and footer: the far bit alone in both directions, then all sixteen bits | write_time, write_footer_release | 11 to 17 s |
+| snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm | 2.4 to 5.6 s |
+| sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset | 1.0 to 1.9 s |
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| xschem/ | leaf schematics, netlisted into build/xschem by the Makefile |
+| spice/ | the column slice, the core and macro, and the estimated wire loads; rgs_core, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
+| benches/ | ngspice decks, the access command's deck, and the macro bench's stimulus and expected reads (typed out by tools/gen_macro_bench.py) |
+| rgs/ | the measurements that the project writes: the macro bench's read checks, the read-SNM square, the access command |
+| tests/ | unit tests of the measurements and of the generated files; tests/faults holds deliberate test bugs |
+| doc/ | the design review and the design failures |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
