@@ -87,14 +87,21 @@ Findings on the plan
      - Q keeps its last value, so a read whose bits equal the stale Q passes even if the output never updates.
      - serious
      - Every checked read follows a read of its complement, and Q is strobed at 4.0 ns.
-     - The macro bench's expected reads are tested to alternate. A deliberate test bug that holds DLAT in the
-       first cycle after wake, applied to a copy, is recorded in the results below.
+     - The macro bench's expected reads are tested to alternate. The deliberate test bug
+       tests/faults/hold_dlat_after_wake.patch, applied to a copy by tests/faults/run_patched.sh and run on the
+       macro bench at tt without mismatch, gave wake_errors = 32 (all sixteen bits of the first read after each of
+       the two wakes), sleep_errors = 32 and no other wrong bit. Without it the same bench gives 0.
    * - R12
      - In a 10 us sleep VG settles only at ff, so the bench would test wake and retention from a VG near zero.
      - serious
      - The macro bench starts from the settled sleep state, a DC point with the pattern preset and gmin
        lowered, and prints every VG.
-     - The macro bench prints each row's VG at the DC point and at the second wake.
+     - The macro bench prints each row's VG at the DC point, at the first wake and at the second. At tt every row
+       sat at 227 mV at the DC point and at the first wake (equal, since the bench starts there), and at -82 mV at the
+       second wake: turning the footers off couples VG below ground through the footer's gate overlap, and at tt the
+       row's leakage does not bring it back within 10 us. In the signoff run the DC level and the first wake agree at
+       every corner (tt 227, ss 293, ff 308, sf 67, fs 309 mV), and the second wake sits at -82, -144, 194, 57 and
+       -75 mV. At sf the footer's off-current, not the clamp, sets VG, which stands in the pending list.
    * - m1
      - The kit's sf section is a fast nfet with a slow pfet, and fs the reverse.
      - minor

@@ -41,3 +41,71 @@ Row deck with one cell set
 
 A scratch deck of one row set the state of only one cell, so the others sat near their metastable point and VG
 read 8 mV. Every cell's state is now set with .ic or .nodeset, in the benches too.
+
+Slow input register
+-------------------
+
+The first register settled 0.54 ns after the CLK pin at tt against 0.25 ns. GCLK took 0.22 ns through a small
+gate and the slave waited for two local clock inverters. The clock gate was enlarged, the slave transmission gate
+was put on CLK itself and the Q driver was enlarged, which gave 0.27 ns at tt and 0.40 ns at ss (0.6 ns allowed) in
+the timing block's scratch deck. The 0.02 ns left over at tt is listed in the pending list.
+
+Late control pulses
+-------------------
+
+PRE_B rose at 0.73 ns from a chain tap at 0.36 ns, through four gate levels with hvt pull-ups into 80 fF and
+minimum chain stages slewing into their tap loads. Each start edge now passes one NAND and the driver, the end
+condition is computed ahead, and the stages that drive taps are two or three times the unit. PRE_B then rose at
+0.43 ns at tt.
+
+Write pulses racing WE_R
+------------------------
+
+Write pulses gated by the registered WE started before WE_R of a previous write had fallen (0.315 ns to 10% at tt),
+so WEN and WFOOT glitched in a read that followed a write. The write start tap was moved after WE_R, so WEN rises
+at 0.58 ns and WFOOT at 0.59 ns rather than 0.45 ns, and both stay below 1 mV in a read after a write at every
+corner.
+
+No footer window under TM
+-------------------------
+
+After a re-tap on stale delays the TM end tap landed before the start tap, so WFOOT never pulsed in a TM write. The
+end path was rebuilt as a NAND4 and the taps picked again; WFOOT now falls at 0.74 ns under TM at tt, before the
+wordline reaches 50% at 0.85 ns.
+
+Simulator abort with wide folded hvt pfets at ff
+------------------------------------------------
+
+A pfet_01v8_hvt of W = 6 um with nf = 2 or 3 stopped ngspice at 125 C with a BSIM4 parameter error (a negative u0
+in its model bin). Every device of the timing block is now nf = 1, and widths of 4 to 5.5 um are avoided, where the
+current per um at ff dips.
+
+Sleep current from toggling inputs
+----------------------------------
+
+The registers drew 46 uA in sleep at tt while a scratch bench kept toggling all 21 inputs, because the masters are
+transparent while GCLK is held low. The macro keeps this behaviour and the macro bench holds its inputs still in
+sleep, which is what the datasheet asks of the fabric.
+
+Predecoder late against WLEN
+----------------------------
+
+The P lines arrived only 0.1 ns before WLEN at tt, because the complement path had three small stages. After
+upsizing they arrive at 0.49 ns (tt) and 0.76 ns (ss), against WLEN at 0.64 and 1.01 ns.
+
+Whole rows metastable at the settled sleep start
+------------------------------------------------
+
+The macro bench set its preset pattern with .nodeset. In one run the operating point put the cells of fifteen
+rows near their metastable point, their crowbar current lifted VG to 0.64 to 0.71 V, and the first sixteen reads
+after wake lost 134 bits at tt. A nodeset is only a starting guess, and with VG floating in sleep the solver found
+another solution. The high node of every cell, output latch and register slave is now held with .ic through the
+operating point and released at the start, and the same bench at tt then read every word right, with every row's
+VG at 227 mV.
+
+Measures evaluated twice
+------------------------
+
+Decks with dot measures and a .control section that runs the analysis were simulated twice in batch mode, and the
+second pass failed every param measure. Benches keep their measures in .control and have no analysis line of their
+own, which halved the access bench's CPU time to 240 s at tt.

@@ -36,27 +36,33 @@ are not built yet. Everything that is not met or not built stands in [signoff/pe
 
 ## Results
 
-Figures from the first run of each bench, all on the schematic (no layout is extracted yet) at the corner named.
-The CPU seconds are those that each bench prints. `signoff run` repeats all of them at every corner and sample
-that the rows ask for, and its report is the reference (build/signoff/riegroundsram/report.json after a run).
+Every figure below comes from one `signoff run signoff/riegroundsram.toml` in the work tree (23 minutes of wall
+time on 8 cores, 182 CPU minutes), on the schematic: no layout is extracted yet. Corners are tt (1.8 V, 27 C),
+ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C).
 
-| Row | Limit | Figure | Bench, corner, run | Status |
+| Row | Limit | Figure | Bench and corners | Status |
 | --- | --- | --- | --- | --- |
-| function_typical | 0 bits | see below | macro, tt | see below |
-| read_access | 4.0 ns | 1.813 ns | access, tt, `signoff sim ... access --corner tt` | met on the schematic |
-| read_access_stretch | 3.0 ns | 1.813 ns | access, tt | met on the schematic (stretch) |
-| write_time | 0.8 ns | 0.184 ns one bit, 0.168 ns all bits | write, tt, no mismatch | met on the schematic |
-| sense_offset | plus and minus 50 mV, 3 sigma | -30.6 to +24.3 mV (mean -3.2 mV, sigma 9.1 mV) | sense, tt, 40 samples | met |
-| read_snm | 100 mV | 428.7 mV worst (-40 C), 428.9 mV worst (125 C) | snm, tt, 1.62 V, 40 samples | met on the schematic |
-| active_current | 300 uA | 462.6 uA | macro, tt | missed |
-| sleep_current | 5 uA | ff figure from `signoff run` | macro, ff | see pending |
-| sleep_retention | 0 bits | see below | macro | see below |
-| wake_read | 0 bits | see below | macro | see below |
-| function, function_mismatch | 0 bits | all corners, two samples | macro | from `signoff run` |
-| model_access | 15% | none | access | not built |
-| bist rows | | none | | not built |
+| function_typical | 0 bits | 0 | macro, tt | met on the schematic |
+| function | 0 bits | 0 at every corner | macro, all five | met on the schematic |
+| function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met on the schematic |
+| read_access | 4.0 ns | 2.891 ns worst (ss); tt 1.813, ff 1.511, sf 2.156, fs 2.201 | access, all five | met on the schematic |
+| read_access_stretch | 3.0 ns | 2.891 ns (ss) | access | met on the schematic (stretch) |
+| sense_offset | within 50 mV, 3 sigma | -30.5 to +24.2 mV (mean -3.2 mV, sigma 9.1 mV) | sense, tt, 40 samples | met on the schematic |
+| write_time | 0.8 ns | 0.250 ns worst (sf, sample 29); worst at tt 0.196, ss 0.236, ff 0.224, fs 0.226 | write, all five, 40 samples each | met on the schematic |
+| read_snm | 100 mV | 428.7 mV worst (-40 C), 428.9 mV worst (125 C) | snm, tt, 1.62 V, 40 samples each | met on the schematic |
+| active_current | 300 uA | 462.6 uA | macro, tt | missed, pending |
+| sleep_current | 5 uA | 0.341 uA | macro, ff | met on the schematic |
+| sleep_current_stretch | 2 uA | 0.341 uA | macro, ff | met on the schematic (stretch) |
+| sleep_retention | 0 bits | 0 at every corner | macro, all five | met on the schematic |
+| wake_read | 0 bits | 0 at every corner | macro, all five | met on the schematic |
+| model_access | 15% | none | access | pending: no model yet |
+| bist rows (7) | | none | | pending: no controller yet |
+| write_footer_release (project) | at least 100 mV | 128 mV worst (ss), 369 mV at ff | write, all five | met on the schematic |
+| sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 308 mV | macro, ff | met on the schematic |
 
-The model rows and the controller rows stand in the pending list until those parts exist.
+The sleep current does not yet include the March C- controller, which is not built. The macro bench runs with a
+largest time step of 2 ns, as a functional check; the timing figures come from the access and write benches at
+10 ps.
 
 ## Sign-off
 
@@ -104,17 +110,22 @@ power-up.
 
 | Bench | What it runs | Rows | CPU a run |
 | --- | --- | --- | --- |
-| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, and the project's sleep_vg rows | see below |
-| access | the whole core reading row 14 then row 15, for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch | 240 s at tt |
-| write | one written row across sixteen slices, the far slice whole, with the timing chain, decoder and footer: the far bit alone in both directions, then all sixteen bits | write_time, write_footer_release | 11 to 17 s |
-| snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm | 2.4 to 5.6 s |
-| sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset | 1.0 to 1.9 s |
+| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high | 933 to 1159 s, 7 runs, 125 min in all |
+| access | the whole core reading row 14 then row 15, for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench (+50 mV shift gave +52.5 mV, -50 mV gave -54.5 mV at tt) | read_access, read_access_stretch | 207 to 223 s, 5 runs, 18 min |
+| write | one written row across sixteen slices, the far slice whole, with the timing chain, decoder and footer: the far bit alone in both directions, then all sixteen bits | write_time, write_footer_release | 9.7 to 13.7 s, 205 runs, 37 min |
+| snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm | 2.1 to 3.4 s, 80 runs, 3.6 min |
+| sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset | 1.0 to 1.1 s, 40 runs, 0.7 min |
+
+The CPU seconds are those that each run printed (cpu_s) in the signoff run above: 184 CPU minutes in all, against
+the plan's target of 200 for everything including faults and builds, which are not there yet. Most of a macro run
+is spent in ngspice setting up the kit's per-instance device models (about 280 s for the 3,600 devices before the
+first time step). The whole of CI takes the wall time given in the closing record of the landing.
 
 ## Repository
 
 | Path | Contents |
 | --- | --- |
-| xschem/ | leaf schematics, netlisted into build/xschem by the Makefile |
+| xschem/ | leaf schematics, each device on a grid with a net label on every pin, netlisted into build/xschem by the Makefile; they were first typed out by scratch scripts that are not kept, and are maintained as schematics |
 | spice/ | the column slice, the core and macro, and the estimated wire loads; rgs_core, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
 | benches/ | ngspice decks, the access command's deck, and the macro bench's stimulus and expected reads (typed out by tools/gen_macro_bench.py) |
 | rgs/ | the measurements that the project writes: the macro bench's read checks, the read-SNM square, the access command |
