@@ -88,7 +88,6 @@ def calibrate(measure, target_mv, tolerance_mv=TOLERANCE_MV, steps=6):
 def access_deck(environment, data_bit, shift_mv):
     vdd = float(environment["SIGNOFF_VDD"])
     body = own_lines(ROOT / "benches/access_path.sp")
-    word = (1 << BITS) - 1 if data_bit else 0
     lines = ["read access, critical path", *kit_lines(environment), *body]
     for bit in range(BITS):
         for row, level in ((15, data_bit), (14, 1 - data_bit)):
@@ -98,7 +97,7 @@ def access_deck(environment, data_bit, shift_mv):
               "tran 10p 20n", "meas tran t_clk when v(clk)=half_supply rise=2"]
     lines += [f"meas tran t_q{bit} when v(q{bit})=half_supply cross=1 td=12n" for bit in range(BITS)]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", word
+    return "\n".join(lines) + "\n"
 
 
 def last_bit_ns(found, clock_name="t_clk"):
@@ -136,7 +135,7 @@ def main():
         # a 1 needs bl above blb, so a positive offset works against it
         times = {}
         for data_bit, name in ((1, "pos"), (0, "neg")):
-            deck, _ = access_deck(environment, data_bit, figures[f"shift_{name}_mv"])
+            deck = access_deck(environment, data_bit, figures[f"shift_{name}_mv"])
             found = run_deck(deck, folder, f"read{data_bit}")
             check_shift(found, figures[f"shift_{name}_mv"])
             times[data_bit] = last_bit_ns(found)
