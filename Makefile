@@ -1,11 +1,14 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := rgs_bitcell rgs_footer rgs_rowdec rgs_predec rgs_precharge \
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := rgs_clkbuf rgs_bitcell rgs_footer rgs_rowdec rgs_predec rgs_precharge \
          rgs_write_driver rgs_sense_amp rgs_dout rgs_timing rgs_inreg
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := rgs_column rgs_footer
+GDS := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists test signoff check macro clean
+.PHONY: all netlists layouts test signoff check macro clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
@@ -16,11 +19,20 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# each script draws its cell in magic and writes build/layout/CELL.gds
+layouts: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 \
+	  || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $<"; tail -20 build/layout/$*.magic.log; exit 1; }
+
 test: netlists
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: netlists
+signoff: netlists layouts
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 
