@@ -44,5 +44,6 @@ xqload14 q14 vdd rgs_q_load
 xqload15 q15 vdd rgs_q_load
 
 .option klu
-.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) 
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(xcore.se) v(xcore.bl15) v(xcore.blb15) v(xcore.set_b15) v(xcore.rst_b15) v(xcore.dlat)
 .end

@@ -109,3 +109,46 @@ Measures evaluated twice
 Decks with dot measures and a .control section that runs the analysis were simulated twice in batch mode, and the
 second pass failed every param measure. Benches keep their measures in .control and have no analysis line of their
 own, which halved the access bench's CPU time to 240 s at tt.
+
+Footer gate contacts too close to the substrate tap
+---------------------------------------------------
+
+The first drawing of the row footer gave 58 errors in Magic's full rules (29 of licon.14 and 29 of licon.9): the
+contacts of the footer's gate bar sat 0.11 um from the p tap, against 0.19 um to any diffusion and 0.235 um to p
+diffusion. They now sit 0.24 um above the tap, and `signoff run signoff/rgs_footer.toml --only drc` passes.
+
+Comparison operators in a control block
+---------------------------------------
+
+In a trial deck, `let x = a > b ? a : b` with 3 and 5 returned 3 and wrote a file named after b, because `>` and
+`<` in a `.control` line are redirections. The benches use `gt` and `lt`.
+
+A footer that never turns on still reads
+----------------------------------------
+
+With the footer's SLP input tied to VDD in a copy of the footer_wake deck at tt, wrong_bits stayed 0 (smallest
+split 185 mV, every cell held) while VG at the far cell was 249 mV when the wordline reached half supply: reading
+with VG at its sleep level still splits the bitlines by about 0.2 V by sense time. The footer configuration gained
+the project row wake_vg, VG at most 10 mV when the wordline reaches half supply, which is the plan's figure. The
+drawn footer gives 1.4 to 6.1 mV over the five corners.
+
+A stale cell painted over
+-------------------------
+
+The first whole drawing of the column slice gave 1131 errors in Magic's rules, with poly at the wrong heights:
+Magic's `load` had read the rgs_column.mag left in build/layout by the previous run, and the script drew on top of
+it. The script now deletes its cell before loading it, and Magic's rules then found no error.
+
+Sliver transistors at the shared bitline contacts
+-------------------------------------------------
+
+In the extracted slice, poly and diffusion overlapped by 5 nm at the bitline contacts shared by mirrored rows: the
+pass-gate diffusion ran 0.145 um past the contact, into the neighbour's wordline, which starts 0.14 um from the
+cell boundary. The diffusion now ends 0.125 um past (0.04 um of contact enclosure), and the slivers are gone.
+
+An implant neck that only one deck saw
+--------------------------------------
+
+The kit's KLayout deck flagged nsdm.2 (n+ implant narrower than 0.38 um) between the precharge's well tap and cell 0,
+which Magic's rules passed: Magic had merged the two implants across a 0.275 um gap and left a narrow neck. The tap
+was shortened from 2.40 to 2.29 um, and `signoff run signoff/rgs_column.toml --only drc,lvs,pex` passes.

@@ -7,13 +7,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from rgs.spiceout import SimulationError, require, values
+from rgs.waveform import WaveformError, read_table, sample
 
 BITS = 16
+ROWS = 16
+FAR = BITS - 1
 TARGET_MV = 50.0
 TOLERANCE_MV = 5.0
 # the bl-side input device of the far slice's sense amplifier
-SENSE_DEVICE = "xcore.xcolumn15.xsense.xm1"
+SENSE_DEVICE = f"xcore.xcolumn{FAR}.xsense.xm1"
+FAR_NODES = {"clk": "v(clk)", "se": "v(xcore.se)", "bl": f"v(xcore.bl{FAR})", "blb": f"v(xcore.blb{FAR})",
+             "set_b": f"v(xcore.set_b{FAR})", "rst_b": f"v(xcore.rst_b{FAR})", "dlat": "v(xcore.dlat)"}
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -85,17 +92,28 @@ def calibrate(measure, target_mv, tolerance_mv=TOLERANCE_MV, steps=6):
     raise SimulationError(f"no shift gave {target_mv} mV within {tolerance_mv} mV (last {offset:.1f} mV at {shift:.1f} mV)")
 
 
+def far_table_name(data_bit):
+    return f"far_slice{data_bit}.txt"
+
+
 def access_deck(environment, data_bit, shift_mv):
     vdd = float(environment["SIGNOFF_VDD"])
     body = own_lines(ROOT / "benches/access_path.sp")
     lines = ["read access, critical path", *kit_lines(environment), *body]
+
+    # row 15 is read last; every other row holds its complement, so the unread cells leak against the split
     for bit in range(BITS):
-        for row, level in ((15, data_bit), (14, 1 - data_bit)):
+        for row in range(ROWS):
+            level = data_bit if row == ROWS - 1 else 1 - data_bit
             cell = f"xcore.xcolumn{bit}.x{row}"
             lines.append(f".ic v({cell}.q)={level * vdd} v({cell}.qb)={(1 - level) * vdd}")
+        # q starts at the data of row 15, so both reads toggle it
+        lines.append(f".ic v(xcore.xdout{bit}.{'qs' if data_bit else 'qr'})={vdd}")
+
     lines += [".csparam half_supply = {vdd/2}", ".control", "set num_threads=1", *shift_alter(SENSE_DEVICE, shift_mv),
               "tran 10p 20n", "meas tran t_clk when v(clk)=half_supply rise=2"]
     lines += [f"meas tran t_q{bit} when v(q{bit})=half_supply cross=1 td=12n" for bit in range(BITS)]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {far_table_name(data_bit)} " + " ".join(FAR_NODES.values())]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -104,6 +122,65 @@ def last_bit_ns(found, clock_name="t_clk"):
     """CLK rise to the last Q bit at half supply, in ns."""
     clock, *bits = require(found, [clock_name] + [f"t_q{bit}" for bit in range(BITS)])
     return (max(bits) - clock) * 1e9
+
+
+def crossings(table, name, level, edge):
+    """Times at which a vector passes level, rising or falling, interpolated between points."""
+    if name not in table:
+        raise WaveformError(f"no vector {name}")
+    time, wave = table[next(iter(table))], table[name]
+    above = wave > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    return [float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])) for i in index]
+
+
+def first_between(times, start, end, what):
+    for time in times:
+        if start <= time < end:
+            return time
+    raise WaveformError(f"{what} does not occur between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+
+
+def far_reads(table, data_bits, vdd):
+    """(split_mv, sense_to_dlat_ns) of the far slice for each clock edge, one data bit per edge in order."""
+    half = vdd / 2
+    scale = table[next(iter(table))]
+    edges = crossings(table, FAR_NODES["clk"], half, "rise")
+    if len(edges) != len(data_bits):
+        raise WaveformError(f"{len(edges)} clock edges for {len(data_bits)} reads")
+    out = []
+    for index, data_bit in enumerate(data_bits):
+        start = edges[index]
+        end = edges[index + 1] if index + 1 < len(edges) else float("inf")
+        sense_on = first_between(crossings(table, FAR_NODES["se"], half, "rise"), start, end, "SE rising")
+        sense_off = first_between(crossings(table, FAR_NODES["se"], half, "fall"), sense_on, end, "SE falling")
+
+        # a 1 leaves BL high and pulls BLB down, so positive reads the data right
+        split = sample(table, FAR_NODES["bl"], sense_on) - sample(table, FAR_NODES["blb"], sense_on)
+        split_mv = (split if data_bit else -split) * 1000
+
+        # the side that goes lowest while SE is high has resolved; the other may dip first
+        window = (scale >= sense_on) & (scale <= sense_off)
+        lowest = {side: float(np.min(table[FAR_NODES[side]][window])) for side in ("set_b", "rst_b")}
+        side = min(lowest, key=lowest.get)
+        if side != ("set_b" if data_bit else "rst_b"):
+            raise WaveformError(f"read {index + 1} resolved to {side}, against its data {data_bit}")
+        resolved = first_between(crossings(table, FAR_NODES[side], half, "fall"), sense_on, sense_off, f"{side} falling")
+        latched = first_between(crossings(table, FAR_NODES["dlat"], half, "rise"), start, end, "DLAT rising")
+        out.append((split_mv, (latched - resolved) * 1e9))
+    return out
+
+
+def worst_far_reads(reads):
+    """Lowest split and lowest sense-to-latch time over every read."""
+    if not reads:
+        raise WaveformError("no reads")
+    return min(split for split, _ in reads), min(delay for _, delay in reads)
 
 
 def cpu_seconds():
@@ -133,13 +210,15 @@ def main():
             figures[f"shift_{name}_mv"], figures[f"cal_{name}_mv"] = shift, offset
 
         # a 1 needs bl above blb, so a positive offset works against it
-        times = {}
+        times, far = {}, {}
         for data_bit, name in ((1, "pos"), (0, "neg")):
             deck = access_deck(environment, data_bit, figures[f"shift_{name}_mv"])
             found = run_deck(deck, folder, f"read{data_bit}")
             check_shift(found, figures[f"shift_{name}_mv"])
             times[data_bit] = last_bit_ns(found)
-    except SimulationError as error:
+            table = read_table(folder / far_table_name(data_bit))
+            far[data_bit] = worst_far_reads(far_reads(table, [1 - data_bit, data_bit], float(environment["SIGNOFF_VDD"])))
+    except (SimulationError, WaveformError) as error:
         sys.exit(f"access: {error}")
 
     for name, value in figures.items():
@@ -147,6 +226,12 @@ def main():
     print(f"t_access_one_ns = {times[1]:.4f}")
     print(f"t_access_zero_ns = {times[0]:.4f}")
     print(f"t_access_ns = {max(times.values()):.4f}")
+    print(f"split_one_mv = {far[1][0]:.2f}")
+    print(f"split_zero_mv = {far[0][0]:.2f}")
+    print(f"split_mv = {min(far[1][0], far[0][0]):.2f}")
+    print(f"sense_to_dlat_one_ns = {far[1][1]:.4f}")
+    print(f"sense_to_dlat_zero_ns = {far[0][1]:.4f}")
+    print(f"sense_to_dlat_ns = {min(far[1][1], far[0][1]):.4f}")
     print(f"cpu_s = {cpu_seconds():.2f}")
 
 

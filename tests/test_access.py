@@ -1,7 +1,13 @@
+from pathlib import Path
+
 import pytest
 
-from rgs.access import calibrate, last_bit_ns
+from rgs.access import calibrate, far_reads, last_bit_ns, worst_far_reads
 from rgs.spiceout import SimulationError, values
+from rgs.waveform import WaveformError, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
 
 LOG = """
 Circuit: read access
@@ -78,3 +84,58 @@ def test_shift_that_did_not_land_fails():
         check_shift({"shift_applied_mv": -50.0}, 50.0)
     with pytest.raises(SimulationError):
         check_shift({}, 50.0)
+
+
+# piecewise-linear far-slice waveforms with clock edges at 2 and 12 ns: SE crosses half supply 1.05 ns after each
+# edge, the winning sense output 1.2 ns after it, and the losing one dips through half supply first
+
+
+def far(name, data_bits=(0, 1)):
+    return far_reads(read_table(CASES / name), list(data_bits), VDD)
+
+
+def test_split_and_latch_of_each_read():
+    reads = far("access_two_reads.txt")
+    assert [split for split, _ in reads] == pytest.approx([100.0, 60.0], abs=0.01)
+    assert [delay for _, delay in reads] == pytest.approx([0.35, 0.25], abs=1e-4)
+
+
+def test_worst_read_in_either_order():
+    for name in ("access_two_reads.txt", "access_two_reads_swapped.txt"):
+        assert worst_far_reads(far(name)) == pytest.approx((60.0, 0.25), abs=1e-4)
+    assert worst_far_reads([(60.0, 0.35), (100.0, 0.25)]) == (60.0, 0.25)
+    assert worst_far_reads([(100.0, 0.25), (60.0, 0.35)]) == (60.0, 0.25)
+
+
+def test_latch_before_the_sense_output_is_negative():
+    assert worst_far_reads(far("access_early_latch.txt"))[1] == pytest.approx(-0.15, abs=1e-4)
+
+
+def test_read_against_its_data_fails():
+    with pytest.raises(WaveformError, match="against its data"):
+        far("access_two_reads.txt", (1, 0))
+
+
+def test_more_reads_than_clock_edges_fails():
+    with pytest.raises(WaveformError, match="clock edges"):
+        far("access_two_reads.txt", (0, 1, 0))
+
+
+def test_missing_latch_vector_fails():
+    with pytest.raises(WaveformError, match="dlat"):
+        far("access_no_latch.txt")
+
+
+def test_garbled_table_fails():
+    with pytest.raises(WaveformError, match="unreadable"):
+        far("access_garbled.txt")
+
+
+def test_missing_table_fails():
+    with pytest.raises(WaveformError, match="no such file"):
+        far("access_nothing.txt")
+
+
+def test_no_reads_fails():
+    with pytest.raises(WaveformError):
+        worst_far_reads([])

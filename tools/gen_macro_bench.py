@@ -15,7 +15,7 @@ STROBE = 4.0        # read-access limit
 FIRST_RISE = 5.0
 SLEEP_NS = 10000.0
 RUNNING_IN_SLEEP = 5
-TSTEP = 2.0         # ns, the largest step; a functional run, timing figures come from the short benches
+TSTEP = 20.0        # ns, the largest step; a functional run, timing figures come from the short benches
 WATCHED_ROW = 5
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
@@ -179,6 +179,8 @@ def control(marks, rises):
     out.append("set wr_singlescale")
     out.append("set wr_vecnames")
     out.append("wrdata macro_q.txt " + " ".join(f"v(q{bit})" for bit in range(BITS)))
+    out.append("let time_points = length(time)")
+    out.append("print time_points")
     out.append("shell sh $ROOT/benches/cpu_seconds.sh")
     out.append(".endc")
     return out

@@ -4,16 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=Mselp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=TMSEL}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=tmselb}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=Mseln L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=tmselb}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=TMSEL}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 0 0 0 {name=Mmpp0 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=PIN}
@@ -26,7 +16,7 @@ C {devices/lab_pin.sym} 740 30 0 0 {name=l15 lab=dx}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mmpn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 lab=dx}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=tmselb}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=TMSEL_B}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l19 lab=mp_n}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mmpn0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,7 +31,7 @@ C {devices/lab_pin.sym} 1460 30 0 0 {name=l27 lab=mt_p}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1680 0 0 0 {name=Mmtp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l29 lab=mt_p}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=tmselb}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=TMSEL_B}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l31 lab=dx}
 C {devices/lab_pin.sym} 1700 0 0 0 {name=l32 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=Mmtn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,34 +55,14 @@ C {devices/lab_pin.sym} 740 210 0 0 {name=l45 lab=dy}
 C {devices/lab_pin.sym} 700 240 0 0 {name=l46 lab=dx}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 740 240 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 960 240 0 0 {name=Mck1p L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 980 210 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 940 240 0 0 {name=l50 lab=CLK}
-C {devices/lab_pin.sym} 980 270 0 0 {name=l51 lab=ckb}
-C {devices/lab_pin.sym} 980 240 0 0 {name=l52 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=Mck1n L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 210 0 0 {name=l53 lab=ckb}
-C {devices/lab_pin.sym} 1180 240 0 0 {name=l54 lab=CLK}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 1220 240 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1440 240 0 0 {name=Mck2p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1460 210 0 0 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1420 240 0 0 {name=l58 lab=ckb}
-C {devices/lab_pin.sym} 1460 270 0 0 {name=l59 lab=ckp}
-C {devices/lab_pin.sym} 1460 240 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 240 0 0 {name=Mck2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 210 0 0 {name=l61 lab=ckp}
-C {devices/lab_pin.sym} 1660 240 0 0 {name=l62 lab=ckb}
-C {devices/lab_pin.sym} 1700 270 0 0 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 1700 240 0 0 {name=l64 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mmtgn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l65 lab=m1}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l66 lab=ckb}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l66 lab=CLKB}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l67 lab=dy}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 480 0 0 {name=Mmtgp L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l69 lab=dy}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l70 lab=ckp}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l70 lab=CLKD}
 C {devices/lab_pin.sym} 260 510 0 0 {name=l71 lab=m1}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l72 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 480 0 0 {name=Mmfwp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -112,12 +82,12 @@ C {devices/lab_pin.sym} 980 510 0 0 {name=l83 lab=mfb_p}
 C {devices/lab_pin.sym} 980 480 0 0 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 480 0 0 {name=Mmfbp1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l85 lab=mfb_p}
-C {devices/lab_pin.sym} 1180 480 0 0 {name=l86 lab=ckb}
+C {devices/lab_pin.sym} 1180 480 0 0 {name=l86 lab=CLKB}
 C {devices/lab_pin.sym} 1220 510 0 0 {name=l87 lab=m1}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l88 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=Mmfbn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 450 0 0 {name=l89 lab=m1}
-C {devices/lab_pin.sym} 1420 480 0 0 {name=l90 lab=ckp}
+C {devices/lab_pin.sym} 1420 480 0 0 {name=l90 lab=CLKD}
 C {devices/lab_pin.sym} 1460 510 0 0 {name=l91 lab=mfb_n}
 C {devices/lab_pin.sym} 1460 480 0 0 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=Mmfbn0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,10 +100,10 @@ C {devices/lab_pin.sym} 20 690 0 0 {name=l97 lab=s1}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l98 lab=CLK}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l99 lab=m2}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l100 lab=VSS}
-T {gate on CLK, no phase delay} 40 660 0 0 0.2 0.2 {}
+T {CLK, CLKB and CLKD come from the timing block in that order} 40 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 720 0 0 {name=Mstgp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 690 0 0 {name=l101 lab=m2}
-C {devices/lab_pin.sym} 220 720 0 0 {name=l102 lab=ckb}
+C {devices/lab_pin.sym} 220 720 0 0 {name=l102 lab=CLKB}
 C {devices/lab_pin.sym} 260 750 0 0 {name=l103 lab=s1}
 C {devices/lab_pin.sym} 260 720 0 0 {name=l104 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 720 0 0 {name=Moutp L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -159,7 +129,7 @@ C {devices/lab_pin.sym} 1220 750 0 0 {name=l119 lab=s1}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l120 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 720 0 0 {name=Msfbn1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 690 0 0 {name=l121 lab=s1}
-C {devices/lab_pin.sym} 1420 720 0 0 {name=l122 lab=ckb}
+C {devices/lab_pin.sym} 1420 720 0 0 {name=l122 lab=CLKB}
 C {devices/lab_pin.sym} 1460 750 0 0 {name=l123 lab=sfb_n}
 C {devices/lab_pin.sym} 1460 720 0 0 {name=l124 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 720 0 0 {name=Msfbn0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -170,7 +140,10 @@ C {devices/lab_pin.sym} 1700 720 0 0 {name=l128 lab=VSS}
 C {devices/ipin.sym} 0 1160 0 0 {name=p1 lab=PIN}
 C {devices/ipin.sym} 160 1160 0 0 {name=p2 lab=TIN}
 C {devices/ipin.sym} 320 1160 0 0 {name=p3 lab=TMSEL}
+C {devices/ipin.sym} 320 1240 0 0 {name=p8 lab=TMSEL_B}
 C {devices/ipin.sym} 480 1160 0 0 {name=p4 lab=CLK}
+C {devices/ipin.sym} 480 1240 0 0 {name=p9 lab=CLKB}
+C {devices/ipin.sym} 480 1320 0 0 {name=p10 lab=CLKD}
 C {devices/opin.sym} 640 1160 0 0 {name=p5 lab=Q}
 C {devices/iopin.sym} 800 1160 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 960 1160 0 0 {name=p7 lab=VSS}
