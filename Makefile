@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := rgs_column rgs_footer
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
-.PHONY: all netlists layouts test signoff check macro clean
+.PHONY: all netlists layouts merged test signoff check macro clean
 
 all: netlists layouts
 
@@ -28,13 +28,25 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $<"; tail -20 build/layout/$*.magic.log; exit 1; }
 
+# magic's extraction with its parallel fingers merged, the netlist that every bench simulates
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+# signoff extract refuses a configuration whose extracted file is not there yet, so it reads a copy without that key
+build/merged/%.spice: build/layout/%.gds signoff/%.toml tools/merge_extracted.py
+	@mkdir -p build/merged/config
+	grep -v '^extracted = ' signoff/$*.toml > build/merged/config/$*.toml
+	signoff extract build/merged/config/$*.toml $*
+	python3 tools/merge_extracted.py build/extracted/$*.spice $@
+
 test: netlists
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, whole
-signoff: netlists layouts
+# every configuration in signoff/, whole; at most six runs at once, because a whole-macro run holds 2.4 GB
+JOBS := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
+signoff: netlists layouts merged
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== signoff run $$config"; signoff run $$config; done
+	  echo "== signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config; done
 
 check: test signoff
 

@@ -1,5 +1,6 @@
-riegroundsram read access: row 14 then row 15, all sixteen slices reading
-.include spice/rgs_core.spice
+riegroundsram read access: row 14 then row 15, all sixteen slices reading, the far one whole
+.include spice/rgs_core_access.spice
+.include spice/rgs_column_rows.spice
 .include spice/rgs_row_wires.spice
 .include spice/rgs_column_wires.spice
 .include spice/rgs_control_wires.spice
@@ -24,7 +25,7 @@ rlow low_drive low 50
 xcore vdd 0 clk low low low a0 a1 a2 a3
 + low low low low low low low low low low low low low low low low
 + low low low low low low
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rgs_core
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rgs_core_access
 
 xqload0 q0 vdd rgs_q_load
 xqload1 q1 vdd rgs_q_load

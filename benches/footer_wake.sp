@@ -1,17 +1,17 @@
 riegroundsram footer wake: the first read after SLEEP falls, from the settled sleep level of VG
 .include spice/rgs_row_wires.spice
-.include spice/rgs_column_wires.spice
+.include spice/rgs_slice_load.spice
 .include spice/rgs_control_wires.spice
 
 .option klu gmin=1e-15
 
-* one slice of the read row: its cell, the column periphery and the bitline wires
+* one slice of the read row: its cell, the column periphery and what the drawn slice holds
 .subckt row_slice BL BLB WL VG PRE_B WEN D SE VDD VSS
 xcell BL BLB WL VG VDD VSS rgs_bitcell
 xprecharge BL BLB PRE_B VDD VSS rgs_precharge
 xwrite BL BLB D WEN VDD VSS rgs_write_driver
 xsense BL BLB SE SET_B RST_B VDD VSS rgs_sense_amp
-xwires BL BLB VSS rgs_column_wires
+xload BL BLB WL VG VSS rgs_slice_load
 .ends row_slice
 
 * sleep inverter of another row's footer, the load that each footer puts on SLP

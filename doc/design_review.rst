@@ -24,7 +24,21 @@ Findings on the plan
      - SLEEP and TM pass a mode latch in rgs_timing that is open only while CLK is low. Footers, precharge and
        the clock gate follow the latched value.
      - The macro bench enters sleep with SLEEP rising 0.3 ns after the CLK edge of a read, whose data is then
-       checked. The other edge placements (CLK rise + 2 ns, CLK fall + 0.1 ns, CLK stopped high) are open.
+       checked. Three short runs of the whole macro (r1_rise2, r1_fall and r1_stopped, typed out by
+       tools/gen_r1_bench.py) write two complementary words, read the second and then the first, and raise SLEEP
+       during that read: 2 ns after CLK rises, 0.1 ns after CLK falls, or 2 ns after a rise that CLK then holds
+       for 25 ns. A write of the complement into the first word stays on the pins through four gated edges, and
+       after wake both words are read again. `python3 tools/gen_r1_bench.py --schematic` writes the decks and a
+       configuration that lists them, and each ran as `signoff sim build/riegroundsram_r1.toml NAME --corner tt
+       --samples 0 --schematic`, on the schematic without estimated wire loads. In every run the read in flight
+       completed (0 wrong bits at its 4.0 ns strobe), GCLK stayed below 0.7 mV from the CLK fall after SLEEP
+       until wake, SLP rose 0.56 ns after that CLK fall (0.66 ns after SLEEP in r1_fall), and both reads after
+       wake gave 0 wrong bits. At commit 9af3e90 the runs had no other wrong bit. With the reworked rgs_timing,
+       rgs_clkbuf and rgs_inreg, the read of the second word in the cycle after its write first raised no
+       wordline and gave 8 wrong bits in all three runs (Design failures, A read after a write that raises no
+       wordline). With the read end of the wordline on d1 alone, the three runs were repeated the same way
+       (`--out build/try/NAME_fix`): 0 wrong bits in every read, the read in flight included, 246, 234 and 225
+       CPU s for r1_rise2, r1_fall and r1_stopped.
    * - R2
      - With SLEEP high, TM rising never reaches a register on the gated clock, and TM falling in sleep leaves the
        test inputs selected after wake.
@@ -45,7 +59,9 @@ Findings on the plan
        checked.
      - serious
      - rgs_column and rgs_footer each get an analog configuration of their own once drawn.
-     - Open: the layouts are not drawn yet.
+     - signoff/rgs_column.toml and signoff/rgs_footer.toml run DRC in Magic's full rules and the kit's KLayout
+       deck, LVS and capacitance extraction on the drawn blocks (`signoff run` on each, in the README's results);
+       the macro configuration takes both extractions through their layout keys.
    * - R5
      - The first plan cost about 325 CPU minutes with faults and builds, past the CI limit on two cores.
      - serious
@@ -81,16 +97,24 @@ Findings on the plan
      - serious
      - The footer returns before the wordline falls, and PRE_B falls only once the far-end wordline is below
        0.2 V.
-     - The macro bench at every corner. The write-bench variant with precharge 150 ps into the wordline pulse
-       is open.
+     - The macro bench at every corner. The write bench's variant write_r10 forces PRE_B low and releases WEN
+       150 ps after the far-end wordline reaches half supply (placed within 1.6 ps). On the extracted slice and
+       footer it gives flipped_bits 17 at ss and 1 at ff. At ss none of the sixteen bits of the all-flip write
+       and not the far bit of the first one-bit write reach their written level. At ff the far bit of that
+       one-bit write does not, and the all-flip write completes and holds. No written cell flips back at
+       either corner, so an early precharge cuts the write short rather than undoing it. Run: `signoff sim`
+       of a copy of signoff/riegroundsram.toml in build/ that adds benches/write_r10.sp as bench write_r10,
+       with `--corner ss --samples 0` and `--corner ff --samples 0` (160 CPU s each).
    * - R11
      - Q keeps its last value, so a read whose bits equal the stale Q passes even if the output never updates.
      - serious
      - Every checked read follows a read of its complement, and Q is strobed at 4.0 ns.
-     - The macro bench's expected reads are tested to alternate. The deliberate test bug
-       tests/faults/hold_dlat_after_wake.patch, applied to a copy by tests/faults/run_patched.sh and run on the
-       macro bench at tt without mismatch, gave wake_errors = 32 (all sixteen bits of the first read after each of
-       the two wakes), sleep_errors = 32 and no other wrong bit. Without it the same bench gives 0.
+     - The macro bench's expected reads are tested to alternate. In the first cut, a deliberate test bug that
+       enabled the output latches through a slow copy of SLP, applied to a copy of the core netlist and run on
+       the macro bench at tt without mismatch, gave wake_errors = 32 (all sixteen bits of the first read after
+       each of the two wakes), sleep_errors = 32 and no other wrong bit. Without it the same bench gives 0. That
+       patch and its runner were retired when the planted faults moved into signoff's own faults check, because
+       the rows it moves need the whole-macro bench at every corner.
    * - R12
      - In a 10 us sleep VG settles only at ff, so the bench would test wake and retention from a VG near zero.
      - serious
@@ -106,7 +130,9 @@ Findings on the plan
      - The kit's sf section is a fast nfet with a slow pfet, and fs the reverse.
      - minor
      - sf is placed at 125 C for read stability and fs at -40 C for write margin.
-     - The locked corners. The crossings fs hot and sf cold are open.
+     - The locked corners, and the crossings fs hot and sf cold of the sense and snm benches (Corner crossings):
+       the lowest read SNM is at sf cold, 416.1 mV, 9 mV below sf hot. The same crossings of the access, write
+       and footer_wake benches are open.
    * - m2
      - A fixed threshold shift works against one data polarity only, and overriding the kit's parameter drops
        the corner's own shift.
@@ -192,3 +218,202 @@ Second reading of the plan
      - The pin table states a hold time of 0.3 ns. The macro bench flips A, D and WE to their complements 0.3 ns
        after every rising edge of CLK, outside the active-current window.
      - The macro bench at every corner.
+
+Repairs of the first cut
+------------------------
+
+A clean clone of the first cut was run as a new user would run it, and its netlists, decks and waveforms were
+read. Each case below was found there and repaired in the second cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - CI took 314 CPU minutes on one 8-core machine of the project's kind and 188 on another, and would pass
+       CI's 120 minutes on two cores. Each whole-macro run cost 1,660 to 1,900 CPU s and 2.5 GB, most of its
+       setup spent expanding the kit's 48 model bins for every MOSFET instance.
+     - serious
+     - The levers used and what each saved are in Design failures (The cost of CI). In short: a timing chain of
+       18 stages in place of 48 (214 devices to 154, and fewer edges for the simulator a cycle), an access core in
+       which every slice but the far one holds only the two rows read, a power-up bench whose clock starts after
+       the ramp, a thinner write bench, and merged fingers in the extracted slice and footer.
+     - The CPU table of the README, from the cpu_s that every run prints. The whole of CI is still above 120 CPU
+       minutes, and stands in the pending list.
+   * - F2
+     - active_current was 462.6 uA at tt against 300 uA, the only binding row missed.
+     - serious
+     - Chain retimed and trimmed, the read wordline ended at SE, the sense input pair narrowed from 4 um to 2 um,
+       the output latch's DLAT-gated devices halved, the register clock loads and the GCLK driver cut. The charge
+       of each block before and after is in the README.
+     - The macro bench at tt (active_current), and the charge bench (tools/gen_charge_bench.py) at tt before and
+       after.
+   * - F3
+     - read_access measured the timing chain: at tt all sixteen Q bits crossed half supply within 0.03 ps, the far
+       slice's bitline split was 863 mV at SE at ss against a 50 mV offset bound, and BLB fell to 0.16 V because
+       the read wordline stayed on past SE.
+     - serious
+     - The access bench prints the far slice's split at SE with the offset against the data and the time from the
+       sense decision to DLAT at every corner, and the chain was retimed from them: the read wordline ends at SE,
+       SE comes 0.30 ns after WLEN at tt and 0.42 ns at ss, and DLAT 0.44 ns and 0.68 ns after SE.
+     - The access bench at every corner, on the extracted slice, and the project rows read_split and
+       sense_to_latch.
+   * - F4
+     - The access bench set only rows 14 and 15, and the write bench left fifteen cells of its far slice unset;
+       at ss two cells started at the metastable point.
+     - serious
+     - Every cell of every bench is set. The access bench also sets its input registers, because a register left
+       to the operating point made the first edge of a deck start as a write (Design failures, A first read that
+       began as a write).
+     - The access, write, slice_write, footer_wake and macro benches' .ic lines; the generators' tests.
+   * - F5
+     - The write bench wrote cell 0 of the far slice, next to the write driver.
+     - minor
+     - The write and slice_write benches write cell 15, the farthest from the write driver.
+     - The write bench (write_time) and slice_write (the rgs_column configuration).
+   * - F6
+     - With a largest step of 2 ns the macro bench's Q settled 2.04 ns after CLK at tt against 1.81 ns in the
+       access bench.
+     - minor
+     - The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access
+       limit; the timing figures come from the short benches at 10 ps.
+     - Open: the comparison run at a 0.1 ns step, outside CI, is not made (pending list).
+   * - F7
+     - timing_plan_targets and two VG observations stood in the pending list though no row missed them.
+     - minor
+     - They are characteristics, given with their figures in Observations that miss no row below.
+     - This document.
+   * - F8
+     - A change to a block's structure, the timing or the verification table went in without a second reading.
+     - minor
+     - The changes of the second cut were read by a reviewer who had no part in them, before the last of them
+       were built (Review of the second cut's changes).
+     - Rows C1 to C6.
+
+Observations that miss no row
+-----------------------------
+
+These were seen on the first cut and miss no row of the specification. They are kept here with their figures.
+
+- Against the plan's event table at tt, the first cut's register outputs settled at 0.27 ns (0.25 planned), WEN
+  and WFOOT rose at 0.58 ns (0.45 planned) because they wait for WE_R of a previous write to fall, and PRE_B fell
+  at 1.56 ns in a read (1.45 planned). On the retimed chain, in the chain deck with lumped loads at tt, WLEN rises
+  at 0.63 ns and falls at 0.94 ns in a read, SE rises at 0.93 ns, DLAT at 1.37 ns, and PRE_B falls at 1.26 ns in a
+  read and 2.21 ns in a write.
+- At sf, 1.62 V, 125 C, the settled sleep VG was 67 mV in the macro bench's operating point against about 300 mV at
+  ff, ss and fs: the fast nfet's footer off-current outweighs the row's leakage there, so the clamp does not set
+  VG. Retention and sleep current are met, but the leakage saving of the source bias is lost at that corner.
+- Turning the footers off couples VG below ground (down to -144 mV at ss at the second wake of the macro bench),
+  and outside ff the row's leakage does not bring it back within the bench's 10 us sleep.
+
+Review of the second cut's changes
+----------------------------------
+
+The second cut shares one clock buffer (rgs_clkbuf) among the 21 input registers, retimes the timing chain so
+that the read wordline ends at SE, SE comes earlier and DLAT follows the sense decision closely, and changes the
+benches: a 20 ns largest step in the macro bench, every cell set by .ic, the extracted slice and footer in the
+macro, access and write benches, a power-up bench, and a thinner write bench. These changes were reviewed in the
+same way as the plan. Three scratch decks were run through `signoff sim` for the review, on schematics: the
+retimed rgs_timing alone with lumped loads on its outputs (10 ps step at every corner and at fs and 125 C, and
+100 ps, 2 ns and 20 ns at tt and ss), a copy of the sense bench with the split fixed and DLAT held high (ss and
+fs), and rgs_clkbuf with all 21 rgs_inreg and the control wire loads, clocked through the first cut's rgs_timing,
+with D changing around the clock edge (ss and ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The retime places SE and DLAT from the ss run, but fs is where the chain runs fastest against the
+       nfet-bound bitline and sense amplifier. In the chain deck on the retimed rgs_timing, WLEN to SE is 547 ps at
+       ss and 420 ps at fs, and SE to DLAT is 456 ps at ss, 323 ps at fs, 339 ps at fs and 125 C, 362 ps at sf,
+       283 ps at tt and 247 ps at ff. The sense amplifier resolves no faster at fs than at ss (SE to the winning
+       output at half supply: 178 ps for 800 mV, 217 ps for 100 mV, 239 ps for 50 mV and 264 ps for 25 mV at both
+       corners). The margin of DLAT over a 50 mV decision therefore falls from 217 ps at ss to 84 ps at fs, and a
+       DLAT moved to 50 ps after the ss decision (SE to DLAT 289 ps) would come 205 ps after SE at fs, while both
+       sense outputs are still falling together. rgs_dout then pulls up both QS and QR, and Q glitches on a read
+       whose data equals the Q it already holds. The split at SE also shrinks at fs, roughly in the ratio of the
+       WLEN to SE times (0.77), because the cell discharges the bitline through the same slow nfet as at ss.
+     - serious
+     - Set the SE and DLAT targets at the worst of ss, fs and the fs-hot crossing. SE to DLAT at ss must stay at
+       least 1.42 times the ss decision time, about 340 ps for a 50 mV input. The access bench gets a read that
+       leaves Q unchanged, and access.sense_to_dlat_ns and access.split_mv become project rows at every corner.
+     - Partly built. The chain was retimed again after this review: in the chain deck SE to DLAT is 680 ps at ss,
+       524 ps at fs, 598 ps at sf, 443 ps at tt and 381 ps at ff, because the extracted sense amplifier decides
+       about 0.15 ns later than its schematic (Design failures, A sense decision that the drawing slowed). The project rows
+       read_split (at least 100 mV) and sense_to_latch (at least 0.1 ns) now hold both figures at every corner on
+       the extracted slice. Open: no bench has a read that leaves Q unchanged, and the fs-hot crossing of the
+       access bench is not run.
+   * - C2
+     - The power-up bench sets no cell or latch, so each bistable lands where the ramp leaves it. With CLK running
+       and WE low, every edge of the ramp reads row 0, whose cells power up symmetric and can stay at their
+       metastable point in a noiseless run. The sense amplifiers decide that read on numerical asymmetry alone,
+       and the output latches take the result. The first checked read (word 5, after the two writes) follows no
+       read of its complement, so every bit of Q that powered up equal to 0xA5C3 passes without the output ever
+       being written, and which bits those are depends on the solver's ordering and steps.
+     - serious
+     - Read word 10 before the checked reads of word 5 and word 10, so that both checked reads toggle Q. Before
+       the first access, the bench prints the smallest split of every bistable, cells of row 0 included, and the
+       design stays as it is.
+     - Built: the power-up bench reads word 10, word 5 and word 10 after its two writes and counts the wrong bits
+       of all three, and gave 0 at ss on the schematic (`signoff sim signoff/riegroundsram.toml powerup --corner
+       ss --samples 0 --schematic`). CLK is now held low through the ramp and starts once the supply is up, so
+       the ramp itself no longer reads row 0. The cells of row 0 are still not looked at.
+   * - C3
+     - A write bench thinned to about 5 CPU s can lose what its figures rest on. A larger step moves edges (the
+       timing figures need 10 ps or less), a lumped VG load in place of the fifteen held cells gives the one-bit
+       write the full assist that R3 showed it lacks, and WEN and WFOOT from sources in place of rgs_timing drop
+       the window under test. write_footer_release has the least margin of the write figures, 128 mV at ss
+       against its 100 mV bound in the first cut.
+     - minor
+     - Thin by cycles and saved nodes only. Keep the 10 ps step, both patterns in one run, the fifteen other cells
+       and write drivers on transistors, and WEN and WFOOT from rgs_timing.
+     - The write bench at every corner, its t_write_one_ns, t_write_all_ns and vg_far_all against the first
+       cut's (0.250 ns worst at sf, 128 mV at ss), and cpu_s.
+   * - C4
+     - The R1 sleep-edge runs (SLEEP at CLK rise + 2 ns, CLK fall + 0.1 ns, and CLK stopped high) leave CI, yet
+       this cut changed the clock that they test. GCLK drives one buffer input (12 um and 6 um) in place of 21
+       local inverters (1.6 um and 0.8 um each), and every register now takes GCLKB and GCLKD from that one buffer,
+       62 ps and 244 ps after GCLK at ss.
+     - minor
+     - Rerun the three R1 decks after every change to rgs_timing, rgs_clkbuf or rgs_inreg and record the result.
+     - The three R1 decks were rerun on the shared buffer and the retimed chain (R1 row): 0 wrong bits.
+   * - C5
+     - With the footer drawn, `signoff sim` runs the snm bench on the extracted footer (its notes name only
+       rgs_bitcell as schematic), while the specification and the read_snm row call for the schematic. The
+       figure changes netlist without a word in the results.
+     - minor
+     - State the netlist beside every read_snm figure, and take the specification's case with one --schematic run
+       at each temperature.
+     - Open.
+   * - C6
+     - The extracted slice and footer carry fixed capacitances, and the estimated wire loads are plain R and C
+       elements, so no netlist of the design follows the kit's res and cap corners. The snm and sense benches gave
+       exactly the same figures at the passives crossings as at the locked ss and ff corners (the runs are named in
+       Corner crossings, Results), so the res and cap settings of the locked corners and the passives crossing test
+       nothing.
+     - minor
+     - Give the wire resistors the kit's metal sheet resistance (sky130_fd_pr__res_generic_m1 and _m2, or the
+       parameter sw_sky130_fd_pr__res_generic_m1_rs), and scale the wire and extracted capacitances with the corner.
+     - Open: the passives crossings of the access and write benches, rerun after the change.
+
+The following cases were worked without finding a fault. In the register deck, GCLK reaches half supply 146 ps
+after CLK at ss and 87 ps at ff, and the shared buffer brings GCLKB down 62 ps and 46 ps later and GCLKD up
+244 ps and 153 ps after GCLK, so the master is fully shut about 0.4 ns after CLK at ss. Data changing at
+the CLK edge still did not pass into the register at ss or at ff, and Q held through the falling edge with the
+master already at the opposite value. In the chain deck, the 2 ns and 20 ns steps gave the same time points (294
+at tt, 284 at ss) and the same edges. Against a 10 ps step those edges are 25 to 41 ps late at tt and 31 to 47 ps
+late at ss, SE to DLAT is shorter by 0.2 ps at tt and 16 ps at ss, and the supply charge differs by 0.04% and 0.3%.
+The local truncation error, not the largest step, sets the step wherever the circuit switches, so the 20 ns step
+changes only the stretches with no switching, chiefly the sleep. It does not hide a functional error there, but
+the errors against 10 ps that it shares with the 2 ns step stay, and the 0.1 ns comparison run measures them.

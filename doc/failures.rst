@@ -152,3 +152,119 @@ An implant neck that only one deck saw
 The kit's KLayout deck flagged nsdm.2 (n+ implant narrower than 0.38 um) between the precharge's well tap and cell 0,
 which Magic's rules passed: Magic had merged the two implants across a 0.275 um gap and left a narrow neck. The tap
 was shortened from 2.40 to 2.29 um, and `signoff run signoff/rgs_column.toml --only drc,lvs,pex` passes.
+
+A forced precharge that the write drivers held off
+--------------------------------------------------
+
+The write-bench variant for R10 forced PRE_B low 150 ps after the far-end wordline reached half supply, and every
+bit still read back as written, at ss and at ff. A copy of the deck at tt that saved the bitlines showed PRE_B
+falling where it was placed, but WEN stays high until about 0.2 ns after the wordline falls, and the write
+driver's nfet stacks held the low bitline at 0.13 V against the precharge, so no cell of the row saw its bitline
+rise. The chain itself lowers WEN before PRE_B falls (125 ps before at tt, 205 ps at ss), so the variant now
+releases WEN together with the forced PRE_B. Run: `signoff sim` of a copy of the configuration in build/ that adds write_r10
+as a bench, `--corner tt --samples 0`, with the extracted slice and footer.
+
+A read after a write that raises no wordline
+--------------------------------------------
+
+With the reworked rgs_timing, rgs_clkbuf and rgs_inreg in the work tree (on top of commit 9af3e90), the three R1
+runs at tt on the schematic each read word 12 in the cycle after writing it and got its preset 0x0F0F in place of
+0xC3A5 (8 wrong bits), although the same word read correctly after wake. A copy of r1_rise2 that saved every
+wordline driver showed the write complete (the row-12 wordline at 1.84 V from 15.91 to 17.16 ns, bit 1 of the
+cell flipped at 16.05 ns). In the read at 25 ns, WLEN stayed below half supply and no wordline rose above 10 mV,
+yet SE fired at 26.00 ns and DLAT at 26.36 ns. The sense amplifiers decided on a bitline split of about 7 mV
+with no cell on the bitlines, and the output latches took the result. WE_R of the previous writes fell at 25.40
+ns, inside that access. The power-up bench at ss on the same tree (a copy with a 0.5 ns largest step during the
+ramp) gave 7 wrong bits in its read of word 5, the read that follows its two writes, and none in the next read.
+At commit 9af3e90 the R1 runs gave no wrong bit. Run:
+`signoff sim build/riegroundsram_r1.toml r1_rise2 --corner tt --samples 0 --schematic` after
+`python3 tools/gen_r1_bench.py --schematic`, and a copy of that deck in build/ that saves the wordline drivers.
+
+The cause was the retimed chain. The read end of the wordline was NAND(werb, d1), and d1 now falls one long
+stage after c8, about 0.1 ns after WLEN starts at tt. In a read after a write, werb rises only once WE_R of the
+previous write has fallen (0.40 ns after CLK), so the window in which werb was high and d1 not yet fallen shrank
+to nothing. A chain deck with WE_R falling 0.35 to 0.45 ns after the second CLK edge gave no WLEN pulse at tt. The
+read end now follows d1 alone (the werb input of that NAND is tied to VDD), and a write still extends the
+wordline through its own branch, which needs WE_R only by the time d1 falls. The same deck then gave WLEN from
+0.63 to 0.93 ns at tt, 0.99 to 1.42 ns at ss and 0.53 to 0.79 ns at ff, and the power-up bench at ss gave no
+wrong bit (`signoff sim signoff/riegroundsram.toml powerup --corner ss --samples 0 --schematic`).
+
+A first read that began as a write
+----------------------------------
+
+On the retimed chain, the access bench's first read of a deck (row 14, the read of the complement before the
+measured one) raised no wordline at ss, and at tt in one of its two decks: the bitlines stayed at the precharge
+level until SE fired, the latch decided on the offset alone, and at ss Q0 to Q14 never changed. Nothing in the
+deck set the input registers, so the operating point left each of them in any state, WE_R high among them, and
+the first clock edge began as a write that WE_R only cancelled after the read window had opened. The access
+deck now sets every register to a read of row 0 before the first edge. Run: `signoff sim
+signoff/riegroundsram.toml access --corner tt --samples 0 --schematic` gave a split of 977 mV in both reads
+where the first had given -0.9 mV.
+
+A read wordline of 0.11 ns
+--------------------------
+
+To end the read wordline closer to SE, the stage after c8 (d1) was once made a minimum-length inverter. The chain
+deck then gave a WLEN pulse of 0.18 ns at tt and 0.11 ns at ff, too short for the far end of the wordline to
+reach the supply, because the rising edge of WLEN takes two gates from c8 and the falling edge four. d1 went back
+to a 0.6 um channel, which gives 0.30 ns at tt and 0.26 ns at ff, and SE was moved instead by shortening d2.
+
+A split of 75 mV at ss
+----------------------
+
+With SE at WLEN + 0.33 ns at ss, the access bench on the schematic gave a far-slice split of only 75 mV at SE at
+ss, with the 50 mV offset against the data, against 221 mV at tt and 281 mV at ff: at ss the cell's read current
+falls further than the chain's speed. Lengthening d2 from 0.15 to 0.22 um put SE at WLEN + 0.42 ns at ss and 0.30
+ns at tt, and the split became 488 mV at ss, 606 mV at tt, 545 mV at ff and 360 mV at fs on the schematic, with
+DLAT 0.32, 0.20, 0.17 and 0.21 ns after the sense decision. Runs: `signoff sim signoff/riegroundsram.toml access
+--corner C --samples 0 --schematic` at each corner.
+
+A sense decision that the drawing slowed
+----------------------------------------
+
+With the access bench on the extracted slice, DLAT rose only 0.050 ns after the far sense amplifier's winning
+output reached half supply at tt, 0.037 ns at ff and 0.020 ns at fs, against 0.20, 0.17 and 0.21 ns on the
+schematic with the same chain: the drawn amplifier decides about 0.15 ns later. Its latch and input nodes carry
+the wiring of the common-centroid layout and the gates of the six dummies, whose terminals sit on those signal
+nets, and none of that is in the schematic. The bitline split at SE came out at 205, 184 and 128 mV, so the read
+itself kept its margin. The stage before the DLAT tap (d4) went from a 0.3 um to a 0.4 um channel, which moves
+DLAT 0.08 ns later at tt, 0.06 ns at ff, 0.11 ns at fs and 0.14 ns at ss, and read access at ss with it. Runs:
+`signoff sim signoff/riegroundsram.toml access --corner C --samples 0` at tt, ss, ff and fs.
+
+The active current of the first cut
+------------------------------------
+
+The macro bench gave 462.6 uA at tt against the 300 uA limit. The charge bench (tools/gen_charge_bench.py: the
+macro bench's first 655 ns, a 0.5 ns largest step, each block on its own supply) gave the same figure, 462.57 uA,
+and the charge of each block a cycle (README, Charge per cycle): the timing chain 1.06 pC, the output latches with
+their Q loads 0.80 pC, the registers 0.73 pC, the precharge 0.69 pC and the sense amplifiers 0.68 pC of 4.63 pC.
+The chain rippled through 48 stages with wide taps twice a cycle, the read wordline stayed on until c17 so every
+read swung a bitline by about 1.5 V, and the sense input pair (4 um by 0.5 um) was two thirds of each bitline's
+capacitance and gave back its inversion charge at every read. One clock buffer for all 21 registers gave 449.2
+uA. The retimed chain of 18 stages with its read wordline ending at SE, a 2 um input pair, output latches with
+their DLAT-gated devices halved, smaller register clock and output devices and a GCLK driver sized to its load
+gave 328.1 uA in the charge bench and 328.12 uA in the macro bench at tt, both on the schematic, with no wrong
+bit. The row is still missed (pending list).
+
+The cost of CI
+--------------
+
+A clean clone of the first cut took 314 CPU minutes on one 8-core machine and 188 on another. Setup grows faster
+than the device count: a deck of 2,000 kit inverters spent 27 CPU s in setup and one of 250 spent 1.6 s, and the
+whole core about 235 s on a loaded machine. The levers used:
+
+- The timing chain went from 48 stages to 18 (rgs_timing from 214 devices to 154), which also removed about 60
+  edges a cycle that the simulator had to step through.
+- The access bench reads on a core in which every slice but the far one holds only rows 14 and 15 (tools/gen_core.py
+  access), which keeps every Q bit and every load on the control lines: 267 to 334 CPU s a corner against 487 to
+  862 s for the whole core, 1.46 GB against 2.4 GB.
+- The power-up bench starts CLK once the supply is up and steps with the simulator's own control: 142 CPU s at ss
+  against 1,068 to 1,175 s with CLK running through the ramp and a 0.1 ns grid.
+- The write bench replaces the fifteen other precharges by switches and loads and runs an 8 ns cycle: 26 to 34 CPU
+  s a run against 38 to 45 s.
+- Merging the parallel fingers of the extracted slice and footer keeps the macro core at 3,478 devices, where Magic's
+  extraction as written would have made it 4,150.
+
+The whole of CI still sums to more than 120 CPU minutes (README, CPU and memory): one whole-macro run took 1,462
+CPU s at tt on a loaded machine, and the write bench's 205 runs stay near 30 s each. Both stand in the pending
+list.

@@ -291,13 +291,13 @@ proc write_driver {} {
 
 # sense amplifier pieces
 
-# one strip of the input pair: dummy, A, B, dummy from the bottom, A on BL
+# one strip of the input pair: dummy, A, B, dummy from the bottom, A on BL, 1 um fingers
 proc input_strip {} {
     global xl_x xr_x bl_x blb_x axis
-    rect ndiff 0.715 0 2.715 3.41
+    rect ndiff 0.715 0 1.715 3.41
     set rows {0.145 0.925 1.705 2.485 3.265}
     foreach y $rows {
-        foreach x {0.865 1.205 1.545 1.885 2.225 2.565} {
+        foreach x {0.865 1.205 1.545} {
             cut ndiffc $x $y
         }
     }

@@ -17,8 +17,9 @@ ROWS = 16
 FAR = BITS - 1
 TARGET_MV = 50.0
 TOLERANCE_MV = 5.0
-# the bl-side input device of the far slice's sense amplifier
-SENSE_DEVICE = f"xcore.xcolumn{FAR}.xsense.xm1"
+FAR_SLICE = f"xcore.xcolumn{FAR}"
+# only the far slice holds all sixteen rows in the access core
+READ_ROWS = (ROWS - 2, ROWS - 1)
 FAR_NODES = {"clk": "v(clk)", "se": "v(xcore.se)", "bl": f"v(xcore.bl{FAR})", "blb": f"v(xcore.blb{FAR})",
              "set_b": f"v(xcore.set_b{FAR})", "rst_b": f"v(xcore.rst_b{FAR})", "dlat": "v(xcore.dlat)"}
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,10 +54,48 @@ def own_lines(path):
     return out
 
 
-def shift_alter(device, shift_mv):
-    path = f"@m.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-    return [f"let old_delvto = {path}", f"alter {path} = old_delvto + {shift_mv / 1000:.6f}",
-            f"let shift_applied_mv = ({path} - old_delvto) * 1000", "print shift_applied_mv"]
+def subckt_body(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
+    if not match:
+        raise SimulationError(f"the netlist holds no subcircuit {name}")
+    lines = []
+    for line in match[0].splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def far_slice(netlist_text):
+    """Cell node and sense input devices of the far slice, as the schematic or the extraction names them.
+
+    The extraction is flat, so x15/q becomes x15_q and the devices are renumbered: the bl-side input device is
+    found by its nets (drain XL, gate BL, source TAIL, either way round), finger by finger.
+    """
+    body = subckt_body(netlist_text, "rgs_column")
+    extracted = any(re.search(r"(?i)\bx15_q\b", line) for line in body)
+    if not extracted:
+        return (lambda row, side: f"{FAR_SLICE}.x{row}.{side}"), [f"{FAR_SLICE}.xsense.xm1"]
+    devices = []
+    for line in body:
+        words = line.lower().split()
+        if len(words) > 4 and words[0].startswith("x") and words[2] == "bl" \
+                and {words[1], words[3]} == {"xsense_xl", "xsense_tail"}:
+            devices.append(f"{FAR_SLICE}.{words[0]}")
+    if not devices:
+        raise SimulationError("no bl-side sense input device in the extracted far slice")
+    return (lambda row, side: f"{FAR_SLICE}.x{row}_{side}"), devices
+
+
+def shift_alter(devices, shift_mv):
+    """Shift every finger of the input device by the same threshold step, and print what the first took."""
+    out = []
+    for index, device in enumerate(devices):
+        path = f"@m.{device}.msky130_fd_pr__nfet_01v8[delvto]"
+        out += [f"let old_delvto{index} = {path}", f"alter {path} = old_delvto{index} + {shift_mv / 1000:.6f}"]
+    first = f"@m.{devices[0]}.msky130_fd_pr__nfet_01v8[delvto]"
+    return out + [f"let shift_applied_mv = ({first} - old_delvto0) * 1000", "print shift_applied_mv"]
 
 
 def check_shift(found, shift_mv):
@@ -100,17 +139,26 @@ def access_deck(environment, data_bit, shift_mv):
     vdd = float(environment["SIGNOFF_VDD"])
     body = own_lines(ROOT / "benches/access_path.sp")
     lines = ["read access, critical path", *kit_lines(environment), *body]
+    far_node, sense_devices = far_slice(Path(environment["SIGNOFF_NETLIST"]).read_text())
 
     # row 15 is read last; every other row holds its complement, so the unread cells leak against the split
     for bit in range(BITS):
-        for row in range(ROWS):
+        for row in range(ROWS) if bit == FAR else READ_ROWS:
             level = data_bit if row == ROWS - 1 else 1 - data_bit
-            cell = f"xcore.xcolumn{bit}.x{row}"
-            lines.append(f".ic v({cell}.q)={level * vdd} v({cell}.qb)={(1 - level) * vdd}")
+            if bit == FAR:
+                q, qb = far_node(row, "q"), far_node(row, "qb")
+            else:
+                q, qb = f"xcore.xcolumn{bit}.x{row}.q", f"xcore.xcolumn{bit}.x{row}.qb"
+            lines.append(f".ic v({q})={level * vdd} v({qb})={(1 - level) * vdd}")
         # q starts at the data of row 15, so both reads toggle it
         lines.append(f".ic v(xcore.xdout{bit}.{'qs' if data_bit else 'qr'})={vdd}")
 
-    lines += [".csparam half_supply = {vdd/2}", ".control", "set num_threads=1", *shift_alter(SENSE_DEVICE, shift_mv),
+    # registers hold a read of row 0 before the first edge, so that edge never starts as a write
+    outputs = {f"a{bit}": f"ar{bit}" for bit in range(4)} | {f"d{bit}": f"dr{bit}" for bit in range(BITS)}
+    for register, output in (outputs | {"we": "we_r"}).items():
+        lines.append(f".ic v(xcore.xreg_{register}.s1)={vdd} v(xcore.{output})=0")
+
+    lines += [".csparam half_supply = {vdd/2}", ".control", "set num_threads=1", *shift_alter(sense_devices, shift_mv),
               "tran 10p 20n", "meas tran t_clk when v(clk)=half_supply rise=2"]
     lines += [f"meas tran t_q{bit} when v(q{bit})=half_supply cross=1 td=12n" for bit in range(BITS)]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {far_table_name(data_bit)} " + " ".join(FAR_NODES.values())]
@@ -188,6 +236,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def peak_memory_mb():
+    """Largest resident set of any deck run so far; Linux gives ru_maxrss in kB."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+
+
 def main():
     environment = os.environ
     try:
@@ -233,6 +286,7 @@ def main():
     print(f"sense_to_dlat_zero_ns = {far[0][1]:.4f}")
     print(f"sense_to_dlat_ns = {min(far[1][1], far[0][1]):.4f}")
     print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
 
 
 if __name__ == "__main__":

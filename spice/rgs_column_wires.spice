@@ -1,5 +1,4 @@
-* estimated bitline wire loads of one column: 43 um of met1 per line with its neighbour coupling
+* bitline wire loads of one column: none, because the drawn slice's extraction holds its bitlines
+* the subcircuit stays so that every level that places it still reads
 .subckt rgs_column_wires BL BLB VSS
-cbl BL VSS 12f
-cblb BLB VSS 12f
 .ends rgs_column_wires

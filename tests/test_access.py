@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rgs.access import calibrate, far_reads, last_bit_ns, worst_far_reads
+from rgs.access import calibrate, far_reads, far_slice, last_bit_ns, shift_alter, worst_far_reads
 from rgs.spiceout import SimulationError, values
 from rgs.waveform import WaveformError, read_table
 
@@ -139,3 +139,32 @@ def test_missing_table_fails():
 def test_no_reads_fails():
     with pytest.raises(WaveformError):
         worst_far_reads([])
+
+
+def test_far_slice_names_on_the_schematic():
+    node, devices = far_slice((CASES / "access_far_schematic.spice").read_text())
+    assert node(15, "q") == "xcore.xcolumn15.x15.q"
+    assert devices == ["xcore.xcolumn15.xsense.xm1"]
+
+
+def test_far_slice_names_on_the_extraction():
+    node, devices = far_slice((CASES / "access_far_extracted.spice").read_text())
+    assert node(3, "qb") == "xcore.xcolumn15.x3_qb"
+    # both fingers of the bl side, drain and source either way round, and none of the blb side or the dummy
+    assert devices == ["xcore.xcolumn15.x88", "xcore.xcolumn15.x120"]
+
+
+def test_every_finger_takes_the_shift():
+    lines = shift_alter(["xcore.xcolumn15.x88", "xcore.xcolumn15.x120"], 52.5)
+    alters = [line for line in lines if line.startswith("alter")]
+    assert len(alters) == 2 and all(line.endswith("+ 0.052500") for line in alters)
+
+
+def test_extraction_without_the_input_device_fails():
+    with pytest.raises(SimulationError):
+        far_slice((CASES / "access_far_no_input.spice").read_text())
+
+
+def test_netlist_without_the_slice_fails():
+    with pytest.raises(SimulationError):
+        far_slice(".subckt rgs_core a b\n.ends\n")

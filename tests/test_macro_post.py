@@ -106,6 +106,7 @@ def test_committed_reads_match_the_generator(tmp_path):
 
 def test_committed_netlists_match_their_generators():
     for command, target in ((["tools/gen_core.py", "core"], "spice/rgs_core.spice"),
+                            (["tools/gen_core.py", "access"], "spice/rgs_core_access.spice"),
                             (["tools/gen_core.py", "control_wires"], "spice/rgs_control_wires.spice"),
                             (["tools/gen_row_wires.py"], "spice/rgs_row_wires.spice")):
         done = subprocess.run([sys.executable, str(ROOT / command[0]), *command[1:]], capture_output=True,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out benches/powerup.sp: the whole macro from a supply ramp, then two writes and two reads."""
+"""Types out benches/powerup.sp: the whole macro from a supply ramp, then two writes and three reads."""
 
 import sys
 from pathlib import Path
@@ -10,16 +10,18 @@ EDGE = 0.1          # ns, every input and the clock
 SETUP = 1.0
 STROBE = 4.0        # read-access limit
 RAMP = 1000.0       # ns, VDD from zero to the corner's supply
-FIRST_RISE = 5.0
-RAMP_STEP = 2.0     # ns, the largest step while nothing is checked
-FINE_STEP = 0.1     # ns, the largest step through the checked accesses
-# two idle edges at full supply, then the accesses
-OPERATIONS = [("write", 5, 0xA5C3), ("write", 10, 0x5A3C), ("read", 5, 0xA5C3), ("read", 10, 0x5A3C)]
-FIRST_ACCESS = FIRST_RISE + PERIOD * (int(RAMP // PERIOD) + 2)
-
-
-def supply_fraction(time):
-    return min(time / RAMP, 1.0)
+# CLK is held low through the ramp and starts once the supply is up
+FIRST_RISE = RAMP + 5.0
+IDLE_EDGES = 2      # TM low for two rising edges after power-up
+RAMP_STEP = 2.0     # ns, the largest step, as in the macro bench; the short benches give the timing
+# every checked read follows a read of its complement, so a Q that never updates fails
+OPERATIONS = [("write", 5, 0xA5C3), ("write", 10, 0x5A3C), ("read", 10, 0x5A3C), ("read", 5, 0xA5C3),
+              ("read", 10, 0x5A3C)]
+FIRST_ACCESS = FIRST_RISE + PERIOD * IDLE_EDGES
+STOP = FIRST_ACCESS + PERIOD * (len(OPERATIONS) - 1) + STROBE + 0.5
+CORE = "xmacro.xcore"
+REGISTERS = [(f"a{bit}", f"ar{bit}") for bit in range(4)] + [(f"d{bit}", f"dr{bit}") for bit in range(BITS)]
+REGISTERS.append(("we", "we_r"))
 
 
 def level(fraction):
@@ -27,30 +29,18 @@ def level(fraction):
 
 
 def clock():
-    """CLK from a gate on the same ramping supply, with a point every FINE_STEP through the accesses."""
-    stop = FIRST_ACCESS + PERIOD * len(OPERATIONS)
+    """CLK from a gate on the same supply, held low until the ramp is done."""
     points = [(0.0, "0")]
     rise = FIRST_RISE
-    while rise < stop:
+    while rise < STOP:
         fall = rise + PERIOD / 2
-        points += [(rise, "0"), (rise + EDGE, level(supply_fraction(rise + EDGE))),
-                   (fall, level(supply_fraction(fall))), (fall + EDGE, "0")]
+        points += [(rise, "0"), (rise + EDGE, level(min((rise + EDGE) / RAMP, 1.0))),
+                   (fall, level(min(fall / RAMP, 1.0))), (fall + EDGE, "0")]
         rise += PERIOD
-
-    # each point is a breakpoint, so the simulator steps no further than FINE_STEP between them
-    start = FIRST_ACCESS - SETUP - EDGE
-    edges = [time for time, _ in points]
-    fine = []
-    for index in range(1, int(round((stop - start) / FINE_STEP)) + 1):
-        time = round(start + index * FINE_STEP, 4)
-        if all(abs(time - edge) > 1e-6 for edge in edges):
-            # the grid lies after the ramp, on flat stretches, so it repeats the last edge's level
-            fine.append((time, max((point for point in points if point[0] < time), key=lambda point: point[0])[1]))
-    return [f"{time:.4f}n {value}" for time, value in sorted(points + fine, key=lambda point: point[0])]
+    return " ".join(f"{time:.4f}n {value}" for time, value in points)
 
 
 def input_waves():
-    """A, D and WE held low through the ramp, each access's values set up before its edge."""
     names = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["we"]
     waves = {name: [(0.0, 0)] for name in names}
     data = 0
@@ -67,23 +57,60 @@ def input_waves():
     return waves
 
 
+def latch_pairs():
+    """Both nodes of every cross-coupled pair of the periphery, by group."""
+    groups = {"mode_latch": [(f"{CORE}.xtiming.slq", f"{CORE}.xtiming.slqb"),
+                             (f"{CORE}.xtiming.tmq", f"{CORE}.xtiming.tmqb")]}
+    groups["registers"] = [(f"{CORE}.xreg_{name}.m1", f"{CORE}.xreg_{name}.m2") for name, _ in REGISTERS]
+    groups["registers"] += [(f"{CORE}.xreg_{name}.s1", f"{CORE}.{output}") for name, output in REGISTERS]
+    groups["sense"] = [(f"{CORE}.set_b{bit}", f"{CORE}.rst_b{bit}") for bit in range(BITS)]
+    groups["dout"] = [(f"{CORE}.xdout{bit}.qs", f"{CORE}.xdout{bit}.qr") for bit in range(BITS)]
+    return groups
+
+
+def split_checks():
+    """Smallest split of each group's pairs once the idle edges have run.
+
+    A sense latch is reset between reads, so its split is the largest over the last idle read. The output latches
+    are taken at that read's strobe, the others just before the first input edge, while CLK is low.
+    """
+    idle_rise = FIRST_ACCESS - PERIOD
+    settled = FIRST_ACCESS - SETUP - 0.2
+    out, saved = [], []
+    for group, pairs in latch_pairs().items():
+        out.append(f"let split_{group} = vector({len(pairs)})")
+        for index, (first, second) in enumerate(pairs):
+            saved += [first, second]
+            name = f"{group}{index}"
+            if group == "sense":
+                out.append(f"let {name} = abs(v({first}) - v({second}))")
+                out.append(f"meas tran {name}_max max {name} from={idle_rise:.4f}n to={idle_rise + PERIOD / 2:.4f}n")
+                out.append(f"let split_{group}[{index}] = {name}_max")
+                continue
+            time = idle_rise + STROBE if group == "dout" else settled
+            out.append(f"meas tran {name}_a find v({first}) at={time:.4f}n")
+            out.append(f"meas tran {name}_b find v({second}) at={time:.4f}n")
+            out.append(f"let split_{group}[{index}] = abs({name}_a - {name}_b)")
+        out.append(f"let split_{group}_min_mv = vecmin(split_{group}) * 1000")
+    out.append("print " + " ".join(f"split_{group}_min_mv" for group in latch_pairs()))
+    return out, saved
+
+
 def deck():
-    out = ["riegroundsram power-up: VDD ramped from zero with CLK running, then two writes and two reads",
-           "* generated by tools/gen_powerup_bench.py, do not edit"]
+    out = ["riegroundsram power-up: VDD ramped from zero, then CLK, two writes and three reads",
+           "* typed out by tools/gen_powerup_bench.py, do not edit"]
     out += [f".include spice/{name}.spice" for name in
             ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
     out += [".include benches/q_load.spice", "", ".option klu", ""]
 
-    out.append("* supply ramp; no cell, latch or register is set, since the power-up state is what is tested")
+    out.append("* supply ramp, and no .ic anywhere: the bench tests the state that the ramp leaves")
     out.append(f"vvdd vdd 0 pwl(0 0 {RAMP:.1f}n {{vdd}})")
     out.append("")
 
-    out.append("* clock through 50 ohm, its high level following the supply")
-    out.append("vclk clk_drive 0 pwl(" + " ".join(clock()) + ")")
-    out.append("rclk clk_drive clk 50")
-    out.append("")
+    out.append("* clock")
+    out += [f"vclk clk_drive 0 pwl({clock()})", "rclk clk_drive clk 50", ""]
 
-    out.append("* SLEEP and TM held low, A, D and WE through 50 ohm with 100 ps edges")
+    out.append("* SLEEP and TM held low, A, D and WE through 50 ohm")
     out += ["vsleep sleep_drive 0 0", "rsleep sleep_drive sleep 50", "vtm tm_drive 0 0", "rtm tm_drive tm 50"]
     for name, points in input_waves().items():
         body = " ".join(f"{time:.4f}n {level(value)}" for time, value in points)
@@ -97,22 +124,26 @@ def deck():
     out += [f"xqload{bit} q{bit} vdd rgs_q_load" for bit in range(BITS)]
     out.append("")
 
-    stop = FIRST_ACCESS + PERIOD * (len(OPERATIONS) - 1) + STROBE + 0.5
-    out.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " v(clk)")
+    checks, saved = split_checks()
+    out.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " v(clk) v(vdd)")
+    for start in range(0, len(saved), 8):
+        out.append(".save " + " ".join(f"v({node})" for node in saved[start:start + 8]))
     out.append(".csparam half_supply = {vdd/2}")
-    out += ["", ".control", f"tran {RAMP_STEP:.1f}n {stop:.4f}n", "let errors = 0"]
+
+    out += ["", ".control", f"tran {RAMP_STEP:.1f}n {STOP:.4f}n 0 {RAMP_STEP:.1f}n", "", "* reads", "let errors = 0"]
     reads = [(index, address, word) for index, (kind, address, word) in enumerate(OPERATIONS) if kind == "read"]
     for index, address, word in reads:
         strobe = FIRST_ACCESS + PERIOD * index + STROBE
-        out.append(f"let wrong_word{address} = 0")
+        out.append(f"let wrong_read{index} = 0")
         for bit in range(BITS):
-            name = f"q{bit}_word{address}"
+            name = f"q{bit}_read{index}"
             out.append(f"meas tran {name} find v(q{bit}) at={strobe:.4f}n")
             test = "lt" if (word >> bit) & 1 else "gt"
-            out.append(f"let wrong_word{address} = wrong_word{address} + ({name} {test} half_supply)")
-        out.append(f"let errors = errors + wrong_word{address}")
-    out.append("print " + " ".join(f"wrong_word{address}" for _, address, _ in reads) + " errors")
-    out.append("shell sh $ROOT/benches/cpu_seconds.sh")
+            out.append(f"let wrong_read{index} = wrong_read{index} + ({name} {test} half_supply)")
+        out.append(f"let errors = errors + wrong_read{index}")
+    out.append("print " + " ".join(f"wrong_read{index}" for index, _, _ in reads) + " errors")
+    out += ["", "* latch splits after the idle edges"] + checks
+    out += ["", "let time_points = length(time)", "print time_points", "shell sh $ROOT/benches/cpu_seconds.sh"]
     out += [".endc", ".end"]
     return "\n".join(out) + "\n"
 

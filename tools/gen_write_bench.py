@@ -13,8 +13,12 @@ WRITTEN_ROW = ROWS - 1
 HELD = 0x5555
 WRITES = [HELD & ~(1 << FAR) | (0 << FAR), HELD | (1 << FAR), ~(HELD | (1 << FAR)) & 0xFFFF]
 INITIAL = HELD | (1 << FAR)
-FIRST_RISE = 2.0
-PERIOD = 10.0
+FIRST_RISE = 1.2
+# The cycle is 8 ns with 3 ns of clock high, which gives the 10 ns cycle's write figures at ss and fs.
+# The chain needs about 5 ns of clock low at ss: 4 ns low (8 ns at half duty) moved the second write's
+# wordline and footer window, and t_write_ns rose from 0.25 to 0.42 ns.
+PERIOD = 8.0
+CLOCK_HIGH = 3.0
 # the row is read back this long after each clock rise, once the wordline is down and the footer back on
 READ_BACK = 3.9
 STOP_AFTER_LAST = 4.0
@@ -22,6 +26,16 @@ OVERLAP_PS = 150.0
 # the override is lifted here, after the chain's own PRE_B has fallen and before the next cycle's release
 OVERRIDE_END = 4.0
 OVERRIDE_PASSES = 4
+
+# the fifteen slices beside the drawn one are leaf cells, so they carry what the drawn slice holds
+# beyond them, from signoff extract of rgs_column: 17.9 fF of bitline wiring with about 2 fF of junctions
+# of the idle cells' access devices, and the slice's stretch of wordline strap and VG rail
+BITLINE_FF = 20.0
+WORDLINE_FF = 1.0
+RAIL_FF = 2.1
+# gates of the fifteen precharges that switches stand in for: 37.5 um of pfet_01v8_hvt at about 1.8 fF/um
+PRECHARGE_GATES_FF = 68.0
+PRECHARGE_OHM = 3000
 
 
 def far_cell(row):
@@ -45,7 +59,8 @@ def stimulus():
     out = ["vvdd vdd 0 {vdd}", "", "* clock and write enable through 50 ohm"]
     clock = ["0 0"]
     for time in rises():
-        clock.append(f"{time:.2f}n 0 {time + 0.1:.2f}n {{vdd}} {time + 5:.2f}n {{vdd}} {time + 5.1:.2f}n 0")
+        clock.append(f"{time:.2f}n 0 {time + 0.1:.2f}n {{vdd}} {time + CLOCK_HIGH:.2f}n {{vdd}} "
+                     f"{time + CLOCK_HIGH + 0.1:.2f}n 0")
     out.append(f"vclk clk_drive 0 pwl({' '.join(clock)})")
     out += ["rclk clk_drive clk 50", "vwe we_drive 0 {vdd}", "rwe we_drive we_r 50",
             "vlow low_drive 0 0", "rlow low_drive low 50", ""]
@@ -67,28 +82,36 @@ def stimulus():
 
 
 def override():
-    """AND of the chain's PRE_B with an active-low override, from kit devices; the driver copies the chain's."""
+    """AND of the chain's PRE_B and WEN with an active-low override, from kit devices; the drivers copy the chain's."""
     def device(name, drain, gate, source, bulk, kind, width):
         model = "sky130_fd_pr__pfet_01v8_hvt" if kind == "p" else "sky130_fd_pr__nfet_01v8"
         return (f"{name} {drain} {gate} {source} {bulk} {model} L=0.15 W={width} nf=1 ad={width * 0.29:.4g} "
                 f"as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g} "
                 f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
 
-    return [".subckt precharge_override PRE_IN OVERRIDE_B PRE_OUT VDD VSS",
+    # the write drivers are released with the forced precharge, since the chain never has both on, and
+    # drivers left on hold the low bitline near 0.13 V against the precharge
+    return [".subckt precharge_override PRE_IN WEN_IN OVERRIDE_B PRE_OUT WEN_OUT VDD VSS",
             device("xmnand_a", "NAND", "PRE_IN", "MID", "VSS", "n", 2),
             device("xmnand_b", "MID", "OVERRIDE_B", "VSS", "VSS", "n", 2),
             device("xmpnand_a", "NAND", "PRE_IN", "VDD", "VDD", "p", 2),
             device("xmpnand_b", "NAND", "OVERRIDE_B", "VDD", "VDD", "p", 2),
             device("xmpdrv", "PRE_OUT", "NAND", "VDD", "VDD", "p", 8),
             device("xmndrv", "PRE_OUT", "NAND", "VSS", "VSS", "n", 2.5),
+            device("xmwnand_a", "WNAND", "WEN_IN", "WMID", "VSS", "n", 2),
+            device("xmwnand_b", "WMID", "OVERRIDE_B", "VSS", "VSS", "n", 2),
+            device("xmpwnand_a", "WNAND", "WEN_IN", "VDD", "VDD", "p", 2),
+            device("xmpwnand_b", "WNAND", "OVERRIDE_B", "VDD", "VDD", "p", 2),
+            device("xmpwdrv", "WEN_OUT", "WNAND", "VDD", "VDD", "p", 10),
+            device("xmnwdrv", "WEN_OUT", "WNAND", "VSS", "VSS", "n", 3),
             ".ends precharge_override"]
 
 
 def circuit(overlap):
     out = ["* timing chain, decoder and footer of the written row"]
     if overlap:
-        out.append("xtiming clk low low we_r gclk pre_b_chain wlen se wen wfoot dlat slp tml vdd 0 rgs_timing")
-        out.append("xoverride pre_b_chain override_b pre_b vdd 0 precharge_override")
+        out.append("xtiming clk low low we_r gclk pre_b_chain wlen se wen_chain wfoot dlat slp tml vdd 0 rgs_timing")
+        out.append("xoverride pre_b_chain wen_chain override_b pre_b wen vdd 0 precharge_override")
         out.append("* override source: held high until the second pass places its edges")
         out.append("voverride override_drive 0 pwl(0 {vdd} 1u {vdd})")
         out.append("roverride override_drive override_b 50")
@@ -105,15 +128,30 @@ def circuit(overlap):
     wordlines = " ".join(f"wl{FAR}" if row == WRITTEN_ROW else "0" for row in range(ROWS))
     grounds = " ".join(f"vg{FAR}" if row == WRITTEN_ROW else "0" for row in range(ROWS))
     out.append(f"xfar bl{FAR} blb{FAR} {wordlines} {grounds} pre_b wen d{FAR} se set_b rst_b vdd 0 rgs_column")
-    out.append(f"xfar_wires bl{FAR} blb{FAR} 0 rgs_column_wires")
     out.append("")
 
-    out.append("* the rest of the row: its cell, precharge, write driver and bitlines in each slice")
+    out.append("* the rest of the row: its cell, write driver and bitlines in each slice")
     for column in range(FAR):
         out.append(f"xcell{column} bl{column} blb{column} wl{column} vg{column} vdd 0 rgs_bitcell")
-        out.append(f"xprecharge{column} bl{column} blb{column} pre_b vdd 0 rgs_precharge")
         out.append(f"xwrite{column} bl{column} blb{column} d{column} wen vdd 0 rgs_write_driver")
-        out.append(f"xwires{column} bl{column} blb{column} 0 rgs_column_wires")
+        out.append(f"cbl{column} bl{column} 0 {BITLINE_FF}f")
+        out.append(f"cblb{column} blb{column} 0 {BITLINE_FF}f")
+        out.append(f"cwl{column} wl{column} 0 {WORDLINE_FF}f")
+        out.append(f"cvg{column} vg{column} 0 {RAIL_FF}f")
+    out.append("")
+
+    if overlap:
+        out.append("* the forced precharge acts during the write, so every slice keeps its own")
+        for column in range(FAR):
+            out.append(f"xprecharge{column} bl{column} blb{column} pre_b vdd 0 rgs_precharge")
+    else:
+        # the precharges are off through every write and only restore the bitlines between writes
+        out.append("* precharge between writes: a switch on each bitline and the gate load on PRE_B")
+        out.append(f".model precharge_switch sw vt={{vdd/2}} vh=0.1 ron={PRECHARGE_OHM} roff=1e12")
+        for column in range(FAR):
+            out.append(f"sbl{column} bl{column} vdd vdd pre_b precharge_switch")
+            out.append(f"sblb{column} blb{column} vdd vdd pre_b precharge_switch")
+        out.append(f"cprecharge pre_b 0 {PRECHARGE_GATES_FF:.0f}f")
     out.append("")
 
     out.append("* every cell set: the written row to its first word, the far slice's other rows to a checkerboard")
@@ -152,7 +190,7 @@ def write_control():
     out.append("let t_write_one_ns = t0_ns gt t1_ns ? t0_ns : t1_ns")
     out.append("let t_write_all_ns = t2_ns")
     out.append("let t_write_ns = t_write_one_ns gt t_write_all_ns ? t_write_one_ns : t_write_all_ns")
-    out.append(f"meas tran vg_far_all max v(vg{FAR}) from={times[2]:.2f}n to={times[2] + 4:.2f}n")
+    out.append(f"meas tran vg_far_all max v(vg{FAR}) from={times[2]:.2f}n to={times[2] + READ_BACK:.2f}n")
     out.append("let vg_far_all_mv = vg_far_all * 1000")
     out += read_back("")
     out.append("print t0_ns t1_ns t2_ns t_write_one_ns t_write_all_ns t_write_ns vg_far_all_mv")
@@ -202,10 +240,18 @@ def overlap_control():
         out.append(f"meas tran final_wl{index} when v(wl{FAR})=half_supply rise=1 td={time:.2f}n")
         out.append(f"let pre_b_after_wl{index}_ps = ($pre{index} - final_wl{index}) * 1e12")
         out.append(f"let wl_moved{index}_ps = (final_wl{index} - $wl{index}) * 1e12")
+        # bits that reached their written level at some time, so that a flip back is told from a failed write
+        out.append(f"let reached{index} = 0")
+        for column in range(COLUMNS):
+            kind, test = ("max", "gt") if (WRITES[index] >> column) & 1 else ("min", "lt")
+            name = f"extreme{index}_{column}"
+            out.append(f"meas tran {name} {kind} v({cell(column)}.q) from={time:.2f}n to={time + READ_BACK:.2f}n")
+            out.append(f"let reached{index} = reached{index} + ({name} {test} half_supply)")
     out += read_back("r10_")
     # print would prefix each name with its plot once there are several, so the figures are echoed
     names = [f"pre_b_after_wl{index}_ps" for index in range(len(times))]
     names += [f"wl_moved{index}_ps" for index in range(len(times))]
+    names += [f"reached{index}" for index in range(len(times))]
     names += [f"wrong{index}" for index in range(len(times))] + ["flipped_bits"]
     out += [f"echo {name} = $&{name}" for name in names]
     out.append("shell sh $ROOT/benches/cpu_seconds.sh")
@@ -219,8 +265,8 @@ def deck(overlap):
                  "the written row must flip back")
     else:
         title = "riegroundsram write time: one bit flipping against fifteen held, and all sixteen flipping"
-    out = [title, "* generated by tools/gen_write_bench.py, do not edit",
-           ".include spice/rgs_row_wires.spice", ".include spice/rgs_column_wires.spice", ""]
+    out = [title, "* typed out by tools/gen_write_bench.py, do not edit",
+           ".include spice/rgs_row_wires.spice", ""]
     if overlap:
         out += override() + [""]
     out += stimulus() + [""] + circuit(overlap) + [""]

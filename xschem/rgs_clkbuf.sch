@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=Mclkbp L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=Mclkbp L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=GCLK}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=GCLKB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=Mclkbn L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=Mclkbn L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l5 lab=GCLKB}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=GCLK}
 C {devices/lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l21 lab=TML_B}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=TML}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l24 lab=VSS}
-T {21 registers, about 90 fF with the wire} 0 -80 0 0 0.2 0.2 {}
+T {21 registers, about 60 fF with the wire} 0 -80 0 0 0.2 0.2 {}
 T {master tgate pfets and feedback, 21 x 0.84 um} 480 -80 0 0 0.2 0.2 {}
 T {test-input select, static in use} 960 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 200 0 0 {name=p1 lab=GCLK}

@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 260 450 0 0 {name=l69 lab=dy}
 C {devices/lab_pin.sym} 220 480 0 0 {name=l70 lab=CLKD}
 C {devices/lab_pin.sym} 260 510 0 0 {name=l71 lab=m1}
 C {devices/lab_pin.sym} 260 480 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 480 0 0 {name=Mmfwp L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 480 0 0 {name=Mmfwp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 450 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 460 480 0 0 {name=l74 lab=m1}
 C {devices/lab_pin.sym} 500 510 0 0 {name=l75 lab=m2}
@@ -101,18 +101,18 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l98 lab=CLK}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l99 lab=m2}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l100 lab=VSS}
 T {CLK, CLKB and CLKD come from the timing block in that order} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 720 0 0 {name=Mstgp L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 240 720 0 0 {name=Mstgp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 690 0 0 {name=l101 lab=m2}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l102 lab=CLKB}
 C {devices/lab_pin.sym} 260 750 0 0 {name=l103 lab=s1}
 C {devices/lab_pin.sym} 260 720 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 720 0 0 {name=Moutp L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 720 0 0 {name=Moutp L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 690 0 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 460 720 0 0 {name=l106 lab=s1}
 C {devices/lab_pin.sym} 500 750 0 0 {name=l107 lab=Q}
 C {devices/lab_pin.sym} 500 720 0 0 {name=l108 lab=VDD}
 T {15 fF load} 520 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=Moutn L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=Moutn L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 690 0 0 {name=l109 lab=Q}
 C {devices/lab_pin.sym} 700 720 0 0 {name=l110 lab=s1}
 C {devices/lab_pin.sym} 740 750 0 0 {name=l111 lab=VSS}

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=BL}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=XL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=BLB}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=XR}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=VSS}
@@ -66,6 +66,6 @@ C {devices/opin.sym} -300 -210 0 0 {name=p4 lab=SET_B}
 C {devices/opin.sym} -300 -180 0 0 {name=p5 lab=RST_B}
 C {devices/iopin.sym} -300 -150 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -300 -120 0 0 {name=p7 lab=VSS}
-T {input pair, long for matching} 240 40 0 0 0.2 0.2 {}
+T {input pair, long for matching, narrow to keep bitline and tail charge down} 240 40 0 0 0.2 0.2 {}
 T {latch offset refers 1:1 to the input} 240 -160 0 0 0.2 0.2 {}
 T {small tail keeps the pair at low overdrive} 140 240 0 0 0.2 0.2 {}

@@ -1,0 +1,283 @@
+Corner crossings
+================
+
+The five locked corners of riegroundsram pair slow devices with -40 C, 1.62 V and high resistance and
+capacitance, fast devices with 125 C, 1.98 V and low resistance and capacitance, sf with 125 C and fs with -40 C,
+both at 1.62 V. The supply and temperature ranges of the specification (1.62 to 1.98 V, -40 to 125 C) also allow
+the eight crossings below, which no locked corner holds. Each block's shortest bench is run once at each of them,
+outside CI.
+
+`tools/run_crossings.py` runs one bench of one configuration at the eight crossings through `signoff sim`, two
+runs at a time, with `--samples 0` and one `--out` folder a run under build/crossings/. Supply and temperature are
+set with `--at`. The locked corners can't be changed, so the two passives crossings use a copy of the
+configuration in build/crossings/ with two more corners: ss_rc_low (ss devices, res and cap low, 1.62 V, -40 C)
+and ff_rc_high (ff devices, res and cap high, 1.98 V, 125 C). The script collects the figures that the bench
+prints into build/crossings/BENCH.csv, with the command and the cells that stayed schematic, and exits non-zero
+when a run fails or leaves out a figure.
+
+Results
+-------
+
+The sense and snm benches of signoff/riegroundsram.toml were run at every crossing, from these two commands:
+
+::
+
+   python3 tools/run_crossings.py signoff/riegroundsram.toml sense offset_mv
+   python3 tools/run_crossings.py signoff/riegroundsram.toml snm snm_mv vg_far_mv
+
+The sense bench ran on the schematics of rgs_precharge, rgs_sense_amp, rgs_dout and the kit cells of the Q load.
+The snm bench ran on schematic bitcells with rgs_footer taken from its extracted layout, which is how the
+configuration lists the footer. Without mismatch, sense.offset_mv is the systematic offset only. No figure misses
+its row at any crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 8 8 8 8 8 8 8 8
+
+   * - Crossing
+     - Devices, supply, temperature
+     - sense.offset_mv
+     - snm.snm_mv
+     - snm.vg_far_mv
+     - access.t_access_ns
+     - access.split_mv
+     - write.t_write_ns
+     - footer_wake.wrong_bits
+     - footer_wake.vg_at_wl_mv
+   * - slow_hot_low
+     - ss, 1.62 V, 125 C
+     - -1.5
+     - 473.5
+     - 19.3
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - slow_cold_high
+     - ss, 1.98 V, -40 C
+     - -0.5
+     - 583.1
+     - 26.5
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - fast_cold_high
+     - ff, 1.98 V, -40 C
+     - 0.5
+     - 556.5
+     - 10.9
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - fast_hot_low
+     - ff, 1.62 V, 125 C
+     - -3.5
+     - 466.1
+     - 22.0
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - sf_cold
+     - sf, 1.62 V, -40 C
+     - -0.5
+     - 416.1
+     - 21.3
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - fs_hot
+     - fs, 1.62 V, 125 C
+     - -2.5
+     - 501.6
+     - 19.6
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - slow_rc_low
+     - ss, res and cap low, 1.62 V, -40 C
+     - -0.5
+     - 466.5
+     - 18.8
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - fast_rc_high
+     - ff, res and cap high, 1.98 V, 125 C
+     - -6.5
+     - 528.0
+     - 29.6
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+
+Each figure is held to the row below. The sense bench's bisection ends on a 1 mV interval and prints its middle,
+so every offset ends in .5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Figure
+     - Row
+     - Limit
+   * - sense.offset_mv
+     - sense_offset
+     - within 50 mV either way, as mean plus or minus three sigma of 40 samples. At a crossing the systematic part
+       is shown, and the worst (-6.5 mV at fast_rc_high) leaves 43.5 mV for three sigma of the spread, whose sigma
+       was 9.1 mV at tt in the first cut's `signoff run signoff/riegroundsram.toml`.
+   * - snm.snm_mv
+     - read_snm
+     - at least 100 mV
+   * - snm.vg_far_mv
+     - none
+     - the footer's budget of riegroundsram architecture (Blocks), 30 mV at the far cell while the whole row reads
+   * - access.t_access_ns
+     - read_access
+     - at most 4.0 ns
+   * - access.split_mv
+     - none
+     - printed only
+   * - write.t_write_ns
+     - write_time
+     - at most 0.8 ns
+   * - footer_wake.wrong_bits
+     - wake_read of rgs_footer
+     - 0 bits
+   * - footer_wake.vg_at_wl_mv
+     - wake_vg of rgs_footer
+     - at most 10 mV
+
+VG at the far cell comes within 0.5 mV of its 30 mV budget at fast_rc_high (29.6 mV) and reaches 26.5 mV at
+slow_cold_high, against at most 22 mV at the other crossings. Both have the highest supply, at which the sixteen
+reading cells draw the most current through the rail and footer. The read SNM stays above 460 mV in both.
+
+The lowest SNM of the crossings is at sf_cold (416.1 mV). The locked sf corner at the same supply gave 425.1 mV
+at 125 C, so at sf the read SNM is bounded cold, not hot as the placement of the sf corner assumes, although by
+only 9 mV and with more than 300 mV to spare. Command:
+
+::
+
+   signoff sim signoff/riegroundsram.toml snm --corner sf --at vdd=1.62 --at temp=125 --samples 0 --out build/try/crossings_check_snm_sf
+
+The passives crossings move no figure. The same benches at the locked ss corner with 1.62 V and -40 C, and at
+the locked ff corner, gave exactly the figures of slow_rc_low and fast_rc_high (snm 466.45 mV with VG 18.822 mV,
+and 528.01 mV with 29.568 mV; offsets -0.5 and -6.5 mV). Commands:
+
+::
+
+   signoff sim signoff/riegroundsram.toml snm --corner ss --at vdd=1.62 --at temp=-40 --samples 0 --out build/try/crossings_check_snm_ss
+   signoff sim signoff/riegroundsram.toml snm --corner ff --at vdd=1.98 --at temp=125 --samples 0 --out build/try/crossings_check_snm_ff
+   signoff sim signoff/riegroundsram.toml sense --corner ss --samples 0 --out build/try/crossings_check_sense_ss
+   signoff sim signoff/riegroundsram.toml sense --corner ff --samples 0 --out build/try/crossings_check_sense_ff
+
+No netlist of the design contains a kit resistor or capacitor. The estimated wire loads (rgs_row_wires,
+rgs_column_wires, rgs_control_wires) are plain R and C elements, and the extracted slice and footer carry fixed
+capacitances, so the res and cap settings of a corner reach nothing. The passives crossing, and the res and cap
+settings of the locked ss and ff corners, stay without effect until the wire resistors follow the kit's metal
+sheet resistance (the kit's sky130_fd_pr__res_generic_m1 and _m2, or its sw_sky130_fd_pr__res_generic_m1_rs
+parameter) and the wire capacitances scale with the corner.
+
+The access, write and footer_wake benches will be run through the same script once the timing chain is retimed:
+
+::
+
+   python3 tools/run_crossings.py signoff/riegroundsram.toml access t_access_ns split_mv
+   python3 tools/run_crossings.py signoff/riegroundsram.toml write t_write_ns
+   python3 tools/run_crossings.py signoff/rgs_footer.toml footer_wake wrong_bits vg_at_wl_mv
+
+Commands and CPU time
+---------------------
+
+Each figure above was made by one of these commands, as the script issued them from the project's root. The CPU
+time is the bench's own cpu_s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 66 10
+
+   * - Crossing
+     - Bench
+     - Command
+     - cpu_s
+   * - slow_hot_low
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner ss --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_slow_hot_low``
+     - 4.59
+   * - slow_hot_low
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner ss --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_slow_hot_low``
+     - 4.96
+   * - slow_cold_high
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner ss --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/sense_slow_cold_high``
+     - 3.17
+   * - slow_cold_high
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner ss --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/snm_slow_cold_high``
+     - 7.13
+   * - fast_cold_high
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner ff --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/sense_fast_cold_high``
+     - 2.01
+   * - fast_cold_high
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner ff --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/snm_fast_cold_high``
+     - 65.34
+   * - fast_hot_low
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner ff --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_fast_hot_low``
+     - 2.87
+   * - fast_hot_low
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner ff --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_fast_hot_low``
+     - 4.03
+   * - sf_cold
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner sf --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/sense_sf_cold``
+     - 1.72
+   * - sf_cold
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner sf --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/snm_sf_cold``
+     - 5.06
+   * - fs_hot
+     - sense
+     - ``signoff sim signoff/riegroundsram.toml sense --corner fs --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_fs_hot``
+     - 4.40
+   * - fs_hot
+     - snm
+     - ``signoff sim signoff/riegroundsram.toml snm --corner fs --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_fs_hot``
+     - 4.68
+   * - slow_rc_low
+     - sense
+     - ``signoff sim build/crossings/riegroundsram.toml sense --corner ss_rc_low --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/sense_slow_rc_low``
+     - 2.85
+   * - slow_rc_low
+     - snm
+     - ``signoff sim build/crossings/riegroundsram.toml snm --corner ss_rc_low --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/snm_slow_rc_low``
+     - 8.27
+   * - fast_rc_high
+     - sense
+     - ``signoff sim build/crossings/riegroundsram.toml sense --corner ff_rc_high --at vdd=1.98 --at temp=125 --samples 0 --out build/crossings/sense_fast_rc_high``
+     - 1.76
+   * - fast_rc_high
+     - snm
+     - ``signoff sim build/crossings/riegroundsram.toml snm --corner ff_rc_high --at vdd=1.98 --at temp=125 --samples 0 --out build/crossings/snm_fast_rc_high``
+     - 8.92
+
+The snm bench's DC sweeps at fast_cold_high took 65 CPU s against 4 to 9 s at the other crossings, the only run
+that stands out.

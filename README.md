@@ -7,9 +7,12 @@ footer (nfet_01v8) connects to VSS. While a row is written, the timing chain swi
 pull-downs stop fighting the write drivers. In sleep every footer is off, and a diode-connected nfet clamp lets each
 VG settle near 0.4 V, which cuts the array's leakage while the data is kept.
 
-This is the first transistor-level cut. Every block is built from kit devices and simulated as transistors, and
-the whole macro writes and reads at the typical corner. The layout, the March C- controller and the Python model
-are not built yet. Everything that is not met or not built stands in [signoff/pending](signoff/pending).
+This is the second cut. Every block is built from kit devices and simulated as transistors. The column slice and
+the row footer with its driver are drawn (layout/, Magic scripts run by the Makefile), pass DRC and LVS in their own
+configurations, and every bench of the macro simulates their extracted netlists, with parallel fingers merged
+(tools/merge_extracted.py); the other blocks are simulated from their schematics. The March C- controller and the
+Python model are not built yet. Everything that is not met or not built stands in
+[signoff/pending](signoff/pending).
 
 ## Block diagram
 
