@@ -51,7 +51,7 @@ signoff: netlists layouts merged
 check: test signoff
 
 # the main job: the whole macro at the typical corner
-macro: netlists
+macro: netlists layouts merged
 	signoff sim signoff/riegroundsram.toml macro --corner tt --samples 0
 
 clean:

@@ -61,6 +61,8 @@ def split_column(text):
         elif line.split()[:1] and line.split()[0] in COLUMN_DEVICES:
             line = re.sub(r"\bVDD\b", supply(COLUMN_DEVICES[line.split()[0]]), line)
         elif line.startswith(".ends"):
+            # the drawn slice's bitline wiring, which the schematic slice lacks
+            out += ["cbl BL VSS 20f", "cblb BLB VSS 20f"]
             line = ".ends rgs_column_split"
         out.append(line)
     return "\n".join(out) + "\n"

@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deck_checks import wrong_bits  # noqa: E402
+
 BITS = 16
 PERIOD = 10.0       # ns
 EDGE = 0.1          # ns, every input and the clock
@@ -134,12 +137,8 @@ def deck():
     reads = [(index, address, word) for index, (kind, address, word) in enumerate(OPERATIONS) if kind == "read"]
     for index, address, word in reads:
         strobe = FIRST_ACCESS + PERIOD * index + STROBE
-        out.append(f"let wrong_read{index} = 0")
-        for bit in range(BITS):
-            name = f"q{bit}_read{index}"
-            out.append(f"meas tran {name} find v(q{bit}) at={strobe:.4f}n")
-            test = "lt" if (word >> bit) & 1 else "gt"
-            out.append(f"let wrong_read{index} = wrong_read{index} + ({name} {test} half_supply)")
+        out += wrong_bits(f"wrong_read{index}", [f"q{bit}_read{index}" for bit in range(BITS)],
+                          [f"q{bit}" for bit in range(BITS)], word, f"{strobe:.4f}n")
         out.append(f"let errors = errors + wrong_read{index}")
     out.append("print " + " ".join(f"wrong_read{index}" for index, _, _ in reads) + " errors")
     out += ["", "* latch splits after the idle edges"] + checks

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_macro_bench as macro  # noqa: E402
+from deck_checks import wrong_bits  # noqa: E402
 
 BITS = macro.BITS
 PERIOD = macro.PERIOD
@@ -118,12 +119,8 @@ def control(reads, marks):
         strobe = rise + macro.STROBE
         name = f"wrong_{group}_{address}"
         groups.setdefault(group, []).append(name)
-        out.append(f"let {name} = 0")
-        for bit in range(BITS):
-            probe = f"q{bit}_{group}_{address}"
-            out.append(f"meas tran {probe} find v(q{bit}) at={strobe:.4f}n")
-            test = "lt" if (word >> bit) & 1 else "gt"
-            out.append(f"let {name} = {name} + ({probe} {test} half_supply)")
+        out += wrong_bits(name, [f"q{bit}_{group}_{address}" for bit in range(BITS)],
+                          [f"q{bit}" for bit in range(BITS)], word, f"{strobe:.4f}n")
     out.append("let in_flight_errors = " + " + ".join(groups["in_flight"]))
     out.append("let wake_errors = " + " + ".join(groups["wake"]))
     out.append("let errors = in_flight_errors + wake_errors + " + " + ".join(groups["before"]))

@@ -4,6 +4,9 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from deck_checks import wrong_bits  # noqa: E402
+
 COLUMNS = 16
 ROWS = 16
 FAR = COLUMNS - 1
@@ -169,12 +172,8 @@ def read_back(tag):
     """Measures that count the bits of the written row that end each write with other than the written word."""
     out = [f"let flipped_bits = 0"]
     for index, (time, word) in enumerate(zip(rises(), WRITES)):
-        out.append(f"let wrong{index} = 0")
-        for column in range(COLUMNS):
-            name = f"{tag}q{index}_{column}"
-            out.append(f"meas tran {name} find v({cell(column)}.q) at={time + READ_BACK:.2f}n")
-            test = "lt" if (word >> column) & 1 else "gt"
-            out.append(f"let wrong{index} = wrong{index} + ({name} {test} half_supply)")
+        out += wrong_bits(f"wrong{index}", [f"{tag}q{index}_{column}" for column in range(COLUMNS)],
+                          [f"{cell(column)}.q" for column in range(COLUMNS)], word, f"{time + READ_BACK:.2f}n")
         out.append(f"let flipped_bits = flipped_bits + wrong{index}")
     return out
 

@@ -70,15 +70,18 @@ largest time step of 2 ns, as a functional check; the timing figures come from t
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines and is not part of
-this repository. It runs every bench of [signoff/riegroundsram.toml](signoff/riegroundsram.toml) at the corners
-and samples that the specification's limits ask for, and holds each figure to its limit. Its last line is the
+this repository. It runs every bench of a configuration at the corners and samples that the specification's limits
+ask for, and holds each figure to its limit. There are three configurations: the macro
+([signoff/riegroundsram.toml](signoff/riegroundsram.toml), kind models), and the drawn column slice and row footer
+([signoff/rgs_column.toml](signoff/rgs_column.toml), [signoff/rgs_footer.toml](signoff/rgs_footer.toml), kind
+analog, with DRC, LVS, extraction, their own benches and their planted faults). The last line of each run is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which is the state of this first cut.
+signoff/pending, which is the state of this cut.
 
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice, xschem, signoff and the SKY130 PDK under `$PDK_ROOT`), the main
-job is the whole macro at the typical corner, which prints its figures:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, signoff and the SKY130 PDK under `$PDK_ROOT`),
+the main job is the whole macro at the typical corner, which prints its figures:
 
     python3 -m pip install -r requirements.txt && make macro
 
@@ -86,8 +89,8 @@ The tests are the project's own unit tests and `signoff run` on every configurat
 
     python3 -m pip install -r requirements.txt && make check
 
-CI runs `.ci/run`, which installs the Python packages, builds the netlists from the schematics, prints the pending
-list and then runs `make check`.
+CI runs `.ci/run`, which installs the Python packages, builds the netlists from the schematics and the layouts
+from their scripts, prints the pending list and then runs `make check`.
 
 ## Pins
 
@@ -129,9 +132,11 @@ first time step). The whole of .ci/run on a clean clone took 24 minutes of wall 
 | Path | Contents |
 | --- | --- |
 | xschem/ | leaf schematics, each device on a grid with a net label on every pin, netlisted into build/xschem by the Makefile; they were first typed out by scratch scripts that are not kept, and are maintained as schematics |
-| spice/ | the column slice, the core and macro, and the estimated wire loads; rgs_core, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
-| benches/ | ngspice decks, the access command's deck, and the macro bench's stimulus and expected reads (typed out by tools/gen_macro_bench.py) |
+| layout/ | Magic scripts that draw the column slice and the row footer into build/layout (`make layouts`) |
+| spice/ | the column slice, the core and macro, the access bench's core and its two-row slice, the loads of a drawn slice for benches built from leaf cells, and the estimated wire loads; rgs_core, rgs_core_access, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
+| benches/ | ngspice decks, the access command's deck, and the decks that tools/ types out (macro, write, slice_write, powerup, the R1 runs) |
 | rgs/ | the measurements that the project writes: the macro bench's read checks, the read-SNM square, the access command |
-| tests/ | unit tests of the measurements and of the generated files; tests/faults holds deliberate test bugs |
-| doc/ | the design review and the design failures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | the generators, the merge of the extracted fingers (`make merged`), the charge bench, the crossings runner and the layout plots |
+| tests/ | unit tests of the measurements and of the generated files; tests/cases holds their inputs, tests/faults the deliberate test bugs of the planted faults |
+| doc/ | the design review, the design failures, the corner crossings and the layout plots |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
