@@ -27,12 +27,12 @@ The sense and snm benches of signoff/riegroundsram.toml were run at every crossi
 
 The sense bench ran on the schematics of rgs_precharge, rgs_sense_amp, rgs_dout and the kit cells of the Q load.
 The snm bench ran on schematic bitcells with rgs_footer taken from its extracted layout, which is how the
-configuration lists the footer. Without mismatch, sense.offset_mv is the systematic offset only. No figure misses
-its row at any crossing.
+configuration lists the footer. Without mismatch, sense.offset_mv is the systematic offset only. No figure of these
+two benches misses its row at any crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 8 8 8 8 8 8 8 8
+   :widths: 14 18 7 7 7 7 7 7 7 7 7 7
 
    * - Crossing
      - Devices, supply, temperature
@@ -41,7 +41,9 @@ its row at any crossing.
      - snm.vg_far_mv
      - access.t_access_ns
      - access.split_mv
+     - access.sense_to_dlat_ns
      - write.t_write_ns
+     - write.vg_far_all_mv
      - footer_wake.wrong_bits
      - footer_wake.vg_at_wl_mv
    * - slow_hot_low
@@ -49,81 +51,97 @@ its row at any crossing.
      - -1.5
      - 473.5
      - 19.3
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.786
+     - 185.2
+     - 0.142
+     - 0.371
+     - 168.1
+     - 0
+     - 3.0
    * - slow_cold_high
      - ss, 1.98 V, -40 C
      - -0.5
      - 583.1
      - 26.5
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1.735
+     - 196.5
+     - 0.132
+     - 0.173
+     - 187.5
+     - 0
+     - 3.6
    * - fast_cold_high
      - ff, 1.98 V, -40 C
      - 0.5
      - 556.5
      - 10.9
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1.314
+     - 114.9
+     - 0.105
+     - 0.150
+     - 233.7
+     - 13
+     - 4.3
    * - fast_hot_low
      - ff, 1.62 V, 125 C
      - -3.5
      - 466.1
      - 22.0
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.043
+     - 140.9
+     - 0.115
+     - 0.308
+     - 228.0
+     - 0
+     - 3.5
    * - sf_cold
      - sf, 1.62 V, -40 C
      - -0.5
      - 416.1
      - 21.3
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.528
+     - 262.4
+     - 0.308
+     - 0.215
+     - 133.2
+     - 0
+     - 2.1
    * - fs_hot
      - fs, 1.62 V, 125 C
      - -2.5
      - 501.6
      - 19.6
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.353
+     - 144.2
+     - 0.035
+     - 0.439
+     - 220.1
+     - 0
+     - 2.9
    * - slow_rc_low
      - ss, res and cap low, 1.62 V, -40 C
      - -0.5
-     - 466.5
+     - 466.4
      - 18.8
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.864
+     - 168.6
+     - 0.268
+     - 0.255
+     - 116.1
+     - 0
+     - 1.5
    * - fast_rc_high
      - ff, res and cap high, 1.98 V, 125 C
      - -6.5
      - 528.0
      - 29.6
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1.522
+     - 184.2
+     - 0.099
+     - 0.251
+     - 342.4
+     - 0
+     - 6.1
 
 Each figure is held to the row below. The sense bench's bisection ends on a 1 mV interval and prints its middle,
 so every offset ends in .5 mV.
@@ -150,11 +168,17 @@ so every offset ends in .5 mV.
      - read_access
      - at most 4.0 ns
    * - access.split_mv
-     - none
-     - printed only
+     - read_split
+     - at least 100 mV
+   * - access.sense_to_dlat_ns
+     - sense_to_latch
+     - at least 0.05 ns
    * - write.t_write_ns
      - write_time
      - at most 0.8 ns
+   * - write.vg_far_all_mv
+     - write_footer_release
+     - at least 100 mV
    * - footer_wake.wrong_bits
      - wake_read of rgs_footer
      - 0 bits
@@ -192,92 +216,33 @@ settings of the locked ss and ff corners, stay without effect until the wire res
 sheet resistance (the kit's sky130_fd_pr__res_generic_m1 and _m2, or its sw_sky130_fd_pr__res_generic_m1_rs
 parameter) and the wire capacitances scale with the corner.
 
-The access, write and footer_wake benches will be run through the same script once the timing chain is retimed:
+The access, write and footer_wake benches were run through the same script on the retimed chain, with the column
+slice and the footer from their extracted layouts where the configuration places them:
 
 ::
 
-   python3 tools/run_crossings.py signoff/riegroundsram.toml access t_access_ns split_mv
-   python3 tools/run_crossings.py signoff/riegroundsram.toml write t_write_ns
+   python3 tools/run_crossings.py signoff/riegroundsram.toml access t_access_ns split_mv sense_to_dlat_ns
+   python3 tools/run_crossings.py signoff/riegroundsram.toml write t_write_ns vg_far_all_mv
    python3 tools/run_crossings.py signoff/rgs_footer.toml footer_wake wrong_bits vg_at_wl_mv
 
-Commands and CPU time
----------------------
+One case misses a row: footer_wake at fast_cold_high (ff devices, 1.98 V, -40 C) reads 13 wrong bits in the first
+read after wake, where wake_read allows none. SE comes 0.038 ns after the wordline reaches half supply there,
+against 0.081 ns at the locked ff corner (fast_rc_high gives the same), and the far cell's bitline split at SE is
+51 mV. The chain's long-channel hvt stages gain more from the high supply and the cold than the wordline driver
+and the cell do, and in the first read after wake VG is still settling. The access bench at the same crossing,
+which reads with VG settled and the offset against the data, passes with a split of 114.9 mV. The case stands in
+the pending list: its mend is an SE that tracks the bitline (a replica column) or a longer fixed delay from the
+wordline to SE, which would cost about 0.15 ns of read access at ss.
 
-Each figure above was made by one of these commands, as the script issued them from the project's root. The CPU
-time is the bench's own cpu_s.
+A second case misses a project row: at fs_hot (fs devices, 1.62 V, 125 C) DLAT rises only 0.035 ns after the far
+sense amplifier's decision, where sense_to_latch asks for 0.05 ns, although every bit reads right (split 144.2 mV,
+read access 2.353 ns). Hot fs slows the nfet sense latch while the hvt pfets of the chain keep their speed. It stands
+in the pending list with the first case, since the same mend, a sense enable and latch strobe that track the
+column, answers both.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 8 66 10
+Every access run printed all three figures, but `signoff sim` exits with 1 on the access bench because the
+model_access row has no figure until the model exists, so run_crossings.py marks those runs failed; the access
+figures above are read from each run's log in build/crossings/.
 
-   * - Crossing
-     - Bench
-     - Command
-     - cpu_s
-   * - slow_hot_low
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner ss --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_slow_hot_low``
-     - 4.59
-   * - slow_hot_low
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner ss --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_slow_hot_low``
-     - 4.96
-   * - slow_cold_high
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner ss --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/sense_slow_cold_high``
-     - 3.17
-   * - slow_cold_high
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner ss --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/snm_slow_cold_high``
-     - 7.13
-   * - fast_cold_high
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner ff --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/sense_fast_cold_high``
-     - 2.01
-   * - fast_cold_high
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner ff --at vdd=1.98 --at temp=-40 --samples 0 --out build/crossings/snm_fast_cold_high``
-     - 65.34
-   * - fast_hot_low
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner ff --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_fast_hot_low``
-     - 2.87
-   * - fast_hot_low
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner ff --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_fast_hot_low``
-     - 4.03
-   * - sf_cold
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner sf --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/sense_sf_cold``
-     - 1.72
-   * - sf_cold
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner sf --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/snm_sf_cold``
-     - 5.06
-   * - fs_hot
-     - sense
-     - ``signoff sim signoff/riegroundsram.toml sense --corner fs --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/sense_fs_hot``
-     - 4.40
-   * - fs_hot
-     - snm
-     - ``signoff sim signoff/riegroundsram.toml snm --corner fs --at vdd=1.62 --at temp=125 --samples 0 --out build/crossings/snm_fs_hot``
-     - 4.68
-   * - slow_rc_low
-     - sense
-     - ``signoff sim build/crossings/riegroundsram.toml sense --corner ss_rc_low --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/sense_slow_rc_low``
-     - 2.85
-   * - slow_rc_low
-     - snm
-     - ``signoff sim build/crossings/riegroundsram.toml snm --corner ss_rc_low --at vdd=1.62 --at temp=-40 --samples 0 --out build/crossings/snm_slow_rc_low``
-     - 8.27
-   * - fast_rc_high
-     - sense
-     - ``signoff sim build/crossings/riegroundsram.toml sense --corner ff_rc_high --at vdd=1.98 --at temp=125 --samples 0 --out build/crossings/sense_fast_rc_high``
-     - 1.76
-   * - fast_rc_high
-     - snm
-     - ``signoff sim build/crossings/riegroundsram.toml snm --corner ff_rc_high --at vdd=1.98 --at temp=125 --samples 0 --out build/crossings/snm_fast_rc_high``
-     - 8.92
-
-The snm bench's DC sweeps at fast_cold_high took 65 CPU s against 4 to 9 s at the other crossings, the only run
-that stands out.
+The write bench's longest write is at fs_hot (0.439 ns against 0.8 ns), and its smallest VG rise with all sixteen
+bits flipping is at slow_rc_low, the same as the locked ss corner (116 mV against 100 mV).

@@ -282,7 +282,9 @@ read. Each case below was found there and repaired in the second cut.
      - minor
      - The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access
        limit; the timing figures come from the short benches at 10 ps.
-     - Open: the comparison run at a 0.1 ns step, outside CI, is not made (pending list).
+     - Partly: at tt on the schematic the macro bench (20 ns step) gave 328.12 uA and no wrong bit, and the
+       charge bench, the same first 655 ns at a 0.5 ns step, gave 328.09 uA, 0.01% apart. The run of the whole
+       bench at a 0.1 ns step, outside CI, is not made (pending list).
    * - F7
      - timing_plan_targets and two VG observations stood in the pending list though no row missed them.
      - minor

@@ -244,7 +244,8 @@ capacitance and gave back its inversion charge at every read. One clock buffer f
 uA. The retimed chain of 18 stages with its read wordline ending at SE, a 2 um input pair, output latches with
 their DLAT-gated devices halved, smaller register clock and output devices and a GCLK driver sized to its load
 gave 328.1 uA in the charge bench and 328.12 uA in the macro bench at tt, both on the schematic, with no wrong
-bit. The row is still missed (pending list).
+bit. With the drawn slice's 20 fF on each bitline the charge bench gives 360.4 uA, and the macro bench on the
+extracted slices 415.1 uA in the clean-clone CI run. The row is still missed (pending list).
 
 The cost of CI
 --------------
@@ -265,6 +266,7 @@ whole core about 235 s on a loaded machine. The levers used:
 - Merging the parallel fingers of the extracted slice and footer keeps the macro core at 3,478 devices, where Magic's
   extraction as written would have made it 4,150.
 
-The whole of CI still sums to more than 120 CPU minutes (README, CPU and memory): one whole-macro run took 1,462
-CPU s at tt on a loaded machine, and the write bench's 205 runs stay near 30 s each. Both stand in the pending
-list.
+The whole of CI still sums to more than 120 CPU minutes: 350.8 in the clean-clone run of commit 9a2db16 (README,
+CPU and memory). A whole-macro run took 1,462 CPU s at tt on the schematic on a loaded machine and 1,720 to 1,936 s
+on the extracted slices, whose wiring capacitors the schematic lacks, so the macro bench's cost a clock period was
+not halved; the write bench's 205 runs take 19 to 34 s each. The budget stands in the pending list.

@@ -39,33 +39,128 @@ Python model are not built yet. Everything that is not met or not built stands i
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/riegroundsram.toml` in the work tree (23 minutes of wall
-time on 8 cores, 182 CPU minutes), on the schematic: no layout is extracted yet. Corners are tt (1.8 V, 27 C),
-ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C).
+Every figure below comes from the clean-clone `.ci/run` of commit 9a2db16 (`signoff run` of every configuration,
+63 minutes of wall time on 8 cores), with the column slice and the row footer taken from their extracted layouts in
+every bench that places them and every other block from its schematic, unless the row says otherwise. Corners are
+tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). signoff's own
+table of the run words every row "on the schematic", because the blocks that are not drawn stay schematics; its
+notes name them, and the slice and footer are not among them.
 
 | Row | Limit | Figure | Bench and corners | Status |
 | --- | --- | --- | --- | --- |
-| function_typical | 0 bits | 0 | macro, tt | met on the schematic |
-| function | 0 bits | 0 at every corner | macro, all five | met on the schematic |
-| function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met on the schematic |
-| read_access | 4.0 ns | 2.891 ns worst (ss); tt 1.813, ff 1.511, sf 2.156, fs 2.201 | access, all five | met on the schematic |
-| read_access_stretch | 3.0 ns | 2.891 ns (ss) | access | met on the schematic (stretch) |
-| sense_offset | within 50 mV, 3 sigma | -30.5 to +24.2 mV (mean -3.2 mV, sigma 9.1 mV) | sense, tt, 40 samples | met on the schematic |
-| write_time | 0.8 ns | 0.250 ns worst (sf, sample 29); worst at tt 0.196, ss 0.236, ff 0.224, fs 0.226 | write, all five, 40 samples each | met on the schematic |
-| read_snm | 100 mV | 428.7 mV worst (-40 C), 428.9 mV worst (125 C) | snm, tt, 1.62 V, 40 samples each | met on the schematic |
-| active_current | 300 uA | 462.6 uA | macro, tt | missed, pending |
-| sleep_current | 5 uA | 0.341 uA | macro, ff | met on the schematic |
-| sleep_current_stretch | 2 uA | 0.341 uA | macro, ff | met on the schematic (stretch) |
-| sleep_retention | 0 bits | 0 at every corner | macro, all five | met on the schematic |
-| wake_read | 0 bits | 0 at every corner | macro, all five | met on the schematic |
+| function_typical | 0 bits | 0 | macro, tt | met |
+| function | 0 bits | 0 at every corner | macro, all five | met |
+| function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met |
+| read_access | 4.0 ns | 2.864 ns worst (ss); tt 1.838, ff 1.522, sf 2.318, fs 2.177 | access, all five | met |
+| read_access_stretch | 3.0 ns | 2.864 ns (ss); 2.832 ns on the schematic | access | met (stretch) |
+| sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV (mean -3.8 mV, sigma 11.4 mV) | sense, tt, 40 samples, schematic | met |
+| write_time | 0.8 ns | 0.296 ns worst (sf, sample 40); worst at tt 0.227, ss 0.267, ff 0.269, fs 0.259 | write, all five, 40 samples each | met |
+| read_snm | 100 mV | 429.2 mV worst (125 C, sample 21), 430.0 mV worst (-40 C) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
+| active_current | 300 uA | 415.1 uA (328.1 uA on the schematic) | macro, tt | missed, pending |
+| sleep_current | 5 uA | 0.259 uA | macro, ff | met |
+| sleep_current_stretch | 2 uA | 0.259 uA | macro, ff | met (stretch) |
+| sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
+| wake_read | 0 bits | 0 at every corner | macro, all five | met |
 | model_access | 15% | none | access | pending: no model yet |
 | bist rows (7) | | none | | pending: no controller yet |
-| write_footer_release (project) | at least 100 mV | 128 mV worst (ss), 369 mV at ff | write, all five | met on the schematic |
-| sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 308 mV | macro, ff | met on the schematic |
+| read_split (project) | at least 100 mV | 127.9 mV worst (fs); tt 205.0, ss 168.6, ff 184.3, sf 231.8 | access, all five | met |
+| sense_to_latch (project) | at least 0.05 ns | 0.099 ns worst (ff); tt 0.129, ss 0.268, sf 0.196, fs 0.126 | access, all five | met |
+| write_footer_release (project) | at least 100 mV | 116.1 mV worst (ss), 342.4 mV at ff | write, all five | met |
+| sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
+| powerup (project) | 0 bits | 0 at tt, ss and ff | powerup, tt, ss, ff | met |
 
-The sleep current does not yet include the March C- controller, which is not built. The macro bench runs with a
-largest time step of 2 ns, as a functional check; the timing figures come from the access and write benches at
-10 ps.
+The rows of the two drawn blocks' own configurations:
+
+| Configuration | Checks | Rows |
+| --- | --- | --- |
+| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match (116 devices, 42 ports), extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.275 ns worst (sf) on the schematic of the slice with its extracted netlist checked by LVS; signoff holds an analog row to the schematic while any cell of its bench has no layout (pending, 'tool:') |
+| rgs_footer | DRC 0, LVS match (20 devices, 7 ports), extraction | wake_read 0 bits and wake_vg at most 6.1 mV at all five corners, held to the schematic for the same reason |
+
+The sleep current does not include the March C- controller, which is not built. The macro bench is a functional
+run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the timing figures come from the
+access and write benches at a 10 ps step. Its active current agrees with the charge bench, the same sequence at a
+0.5 ns step: 328.12 uA and 328.09 uA at tt on the schematic.
+
+## Read path
+
+The access bench reads row 14 and then row 15 on a core in which the far slice is the extracted drawing and every
+other slice holds only those two rows, with the far slice's sense amplifier shifted by the offset bound against the
+data read. It prints, besides the access time, the far slice's bitline split when SE crosses half supply and the
+time from the winning sense output at half supply to DLAT at half supply. Extracted slice, same run as above:
+
+| Corner | t_access_ns | split_mv | sense_to_dlat_ns |
+| --- | --- | --- | --- |
+| tt | 1.838 | 205.0 | 0.129 |
+| ss | 2.864 | 168.6 | 0.268 |
+| ff | 1.522 | 184.3 | 0.099 |
+| sf | 2.318 | 231.8 | 0.196 |
+| fs | 2.177 | 127.9 | 0.126 |
+
+In the first cut the split at SE was 863 mV at ss and the bitline then fell to 0.16 V, because the read wordline
+stayed on past SE. The retimed chain ends the read wordline with SE (WLEN from 0.63 to 0.94 ns after CLK at tt in
+the chain deck with lumped loads), fires SE 0.30 ns after WLEN at tt and 0.42 ns at ss, and opens DLAT 0.44 ns and
+0.68 ns after SE.
+
+## Charge per cycle
+
+Charge drawn in one cycle of the macro bench's active window (alternating reads and inverse writes of the
+checkerboard at 100 MHz, every Q bit toggling) by each block, at tt, from the charge bench (tools/gen_charge_bench.py:
+the macro bench's first 655 ns at a 0.5 ns step, each block on its own supply source, schematic). The first cut had
+its estimated 12 fF of bitline wire; this cut's run puts the drawn slice's 20 fF on each bitline.
+
+| Block | First cut (8c11986), pC | One register clock buffer (9af3e90), pC | This cut, pC |
+| --- | --- | --- | --- |
+| timing chain and control drivers | 1.057 | 1.063 | 0.771 |
+| clock gate, GCLK and register clock buffer | 0.320 | 0.474 | 0.365 |
+| input registers | 0.731 | 0.436 | 0.351 |
+| decoders and wordlines | 0.164 | 0.164 | 0.126 |
+| footers | 0.094 | 0.094 | 0.096 |
+| precharge and bitlines | 0.690 | 0.691 | 0.688 |
+| cells | 0.059 | 0.060 | 0.056 |
+| write drivers | 0.027 | 0.026 | 0.026 |
+| sense amplifiers | 0.683 | 0.684 | 0.427 |
+| output latches and Q loads | 0.801 | 0.800 | 0.697 |
+| all, as supply current | 462.6 uA | 449.2 uA | 360.4 uA |
+
+The same bench without the 20 fF of bitline wire gives 328.1 uA, as does the macro bench on the schematic, so the
+bitline wire alone costs 0.33 pC a cycle, nearly all of it in the writes' full swing. The macro bench on the
+extracted slices draws 415.1 uA at tt: the rest of the drawing's capacitance (the cells' and the sense amplifier's
+wiring and the gates of the amplifier's six dummies, whose terminals sit on its latch nodes) adds about 55 uA.
+
+## CPU and memory
+
+CPU seconds are those that every run printed (cpu_s) in the clean-clone run above, and peak memory the largest
+resident set of a run (peak_mem_mb), both printed by each bench.
+
+| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory |
+| --- | --- | --- | --- | --- |
+| riegroundsram macro | 7 | 1,720 to 1,936 | 217.1 | 2,400 MB |
+| riegroundsram write | 205 | 18.8 to 34.1 | 81.3 | 350 MB |
+| riegroundsram access | 5 | 271 to 365 | 27.4 | 1,461 MB |
+| riegroundsram snm | 80 | 4.5 to 10.6 | 9.0 | 106 MB |
+| riegroundsram powerup | 3 | 146 to 171 | 7.9 | 2,400 MB |
+| riegroundsram sense | 40 | 1.7 to 3.1 | 1.3 | 45 MB |
+| rgs_column slice_write | 5 | 30.2 to 33.6 | 2.7 | 373 MB |
+| rgs_column planted circuit fault (slice_write) | 5 | 25.8 to 34.4 | 2.4 | 373 MB |
+| rgs_footer footer_wake | 5 | 17.6 to 24.9 | 1.7 | 571 MB |
+| all | 355 | | 350.8 | |
+
+DRC, LVS and extraction take seconds and print no cpu_s. The whole of .ci/run took 63 minutes of wall time on this
+8-core machine with at most six runs at once (the Makefile caps them, because a whole-macro run holds 2.4 GB), and
+the sum of 350.8 CPU minutes would take about 175 minutes on two cores. That is above CI's 120 minutes, and stands
+in the pending list. The macro bench simulates 10.8 us, 1,082 clock periods of which about 90 are accesses: 1.6 to
+1.8 CPU s a period, against 0.9 to 1.1 s in the first cut's own run and 1.5 to 1.8 s in the review's run of it. The
+shorter timing chain and the leaner benches were outweighed by the extracted slices, whose 570 wiring capacitors
+each and 96 more devices the macro now carries, and by running six whole-macro decks at once. The levers used and
+what each saved are in doc/failures.rst (The cost of CI).
+
+## Observations
+
+Characteristics that miss no row are kept, with their figures, in the design review (Observations that miss no
+row): the first cut's event times against the plan's table, the settled sleep VG at sf (67.8 mV in this run, against
+about 300 mV at ss, ff and fs), and VG pulled below ground when the footers turn off. The corner crossings are in
+doc/crossings.rst. The footer is 17.5 um by 10.7 um and is not drawn to the 3.73 um row pitch, which the
+specification does not ask for.
 
 ## Sign-off
 
@@ -114,18 +209,19 @@ power-up.
 
 ## Benches
 
-| Bench | What it runs | Rows | CPU a run |
-| --- | --- | --- | --- |
-| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high | 933 to 1159 s, 7 runs, 125 min in all |
-| access | the whole core reading row 14 then row 15, for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench (+50 mV shift gave +52.5 mV, -50 mV gave -54.5 mV at tt) | read_access, read_access_stretch | 207 to 223 s, 5 runs, 18 min |
-| write | one written row across sixteen slices, the far slice whole, with the timing chain, decoder and footer: the far bit alone in both directions, then all sixteen bits | write_time, write_footer_release | 9.7 to 13.7 s, 205 runs, 37 min |
-| snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm | 2.1 to 3.4 s, 80 runs, 3.6 min |
-| sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset | 1.0 to 1.1 s, 40 runs, 0.7 min |
+| Bench | What it runs | Rows |
+| --- | --- | --- |
+| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
+| access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14 then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch, read_split, sense_to_latch |
+| write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release |
+| powerup | the whole macro from VDD ramped from zero in 1 us with TM low and nothing set, then CLK, two writes and three reads of complementary words | powerup |
+| snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm |
+| sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset |
+| slice_write (rgs_column) | the drawn slice's cell 15 written with its wordline from rgs_rowdec and its VG through rgs_footer, the rest of the row as leaf cells | write_time of the slice |
+| footer_wake (rgs_footer) | the drawn footer with one row of sixteen cells, from the settled sleep level, the first read after SLEEP falls | wake_read, wake_vg |
 
-The CPU seconds are those that each run printed (cpu_s) in the signoff run above: 184 CPU minutes in all, against
-the plan's target of 200 for everything including faults and builds, which are not there yet. Most of a macro run
-is spent in ngspice setting up the kit's per-instance device models (about 280 s for the 3,600 devices before the
-first time step). The whole of .ci/run on a clean clone took 24 minutes of wall time and 188 CPU minutes on this 8-core machine; on two cores the same work would take about 95 minutes.
+Outside CI: the R1 sleep-edge runs (tools/gen_r1_bench.py), the R10 write variant (benches/write_r10.sp), the charge
+bench (tools/gen_charge_bench.py) and the corner crossings (tools/run_crossings.py).
 
 ## Repository
 
