@@ -52,11 +52,11 @@ notes name them, and the slice and footer are not among them.
 | function | 0 bits | 0 at every corner | macro, all five | met |
 | function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met |
 | read_access | 4.0 ns | 2.864 ns worst (ss); tt 1.838, ff 1.522, sf 2.318, fs 2.177 | access, all five | met |
-| read_access_stretch | 3.0 ns | 2.864 ns (ss); 2.832 ns on the schematic | access | met (stretch) |
+| read_access_stretch | 3.0 ns | 2.864 ns (ss); 2.832 ns on the schematic (`signoff sim signoff/riegroundsram.toml access --corner ss --samples 0 --schematic` in the work tree) | access | met (stretch) |
 | sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV (mean -3.8 mV, sigma 11.4 mV) | sense, tt, 40 samples, schematic | met |
 | write_time | 0.8 ns | 0.296 ns worst (sf, sample 40); worst at tt 0.227, ss 0.267, ff 0.269, fs 0.259 | write, all five, 40 samples each | met |
 | read_snm | 100 mV | 429.2 mV worst (125 C, sample 21), 430.0 mV worst (-40 C) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
-| active_current | 300 uA | 415.1 uA (328.1 uA on the schematic) | macro, tt | missed, pending |
+| active_current | 300 uA | 415.1 uA (328.1 uA on the schematic, work-tree run below) | macro, tt | missed, pending |
 | sleep_current | 5 uA | 0.259 uA | macro, ff | met |
 | sleep_current_stretch | 2 uA | 0.259 uA | macro, ff | met (stretch) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
@@ -79,7 +79,9 @@ The rows of the two drawn blocks' own configurations:
 The sleep current does not include the March C- controller, which is not built. The macro bench is a functional
 run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the timing figures come from the
 access and write benches at a 10 ps step. Its active current agrees with the charge bench, the same sequence at a
-0.5 ns step: 328.12 uA and 328.09 uA at tt on the schematic.
+0.5 ns step: 328.12 uA and 328.09 uA at tt on the schematic, from `signoff sim signoff/riegroundsram.toml macro
+--corner tt --samples 0 --schematic` and the charge bench in the work tree, one DLAT move before this commit (that
+move shifts DLAT by 0.08 ns at tt and draws no more charge).
 
 ## Read path
 
