@@ -81,7 +81,7 @@ run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
 access and write benches at a 10 ps step. Its active current agrees with the charge bench, the same sequence at a
 0.5 ns step: 328.12 uA and 328.09 uA at tt on the schematic, from `signoff sim signoff/riegroundsram.toml macro
 --corner tt --samples 0 --schematic` and the charge bench in the work tree, one DLAT move before this commit (that
-move shifts DLAT by 0.08 ns at tt and draws no more charge).
+move lengthens one chain stage from 0.3 to 0.4 um; the charge bench after it is the one in Charge per cycle).
 
 ## Read path
 
