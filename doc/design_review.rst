@@ -38,7 +38,9 @@ Findings on the plan
        wordline and gave 8 wrong bits in all three runs (Design failures, A read after a write that raises no
        wordline). With the read end of the wordline on d1 alone, the three runs were repeated the same way
        (`--out build/try/NAME_fix`): 0 wrong bits in every read, the read in flight included, 246, 234 and 225
-       CPU s for r1_rise2, r1_fall and r1_stopped.
+       CPU s for r1_rise2, r1_fall and r1_stopped. After the longer read wordline and later DLAT (d1 and d3
+       nfets at 0.75 and 0.7 um, Design failures, A wake read at the fast cold crossing), the three runs were
+       repeated once more (`--out build/try/NAME`): 0 wrong bits in every read, GCLK below 0.7 mV in sleep.
    * - R2
      - With SLEEP high, TM rising never reaches a register on the gated clock, and TM falling in sleep leaves the
        test inputs selected after wake.
@@ -126,6 +128,8 @@ Findings on the plan
        row's leakage does not bring it back within 10 us. In the signoff run the DC level and the first wake agree at
        every corner (tt 227, ss 293, ff 308, sf 67, fs 309 mV), and the second wake sits at -82, -144, 194, 57 and
        -75 mV. At sf the footer's off-current, not the clamp, sets VG, which stands in the pending list.
+       Those runs had the 10 us second sleep; since the review of the shorter second sleep, VG is sampled 1 ns
+       before each SLEEP fall and the second sleep lasts 1 us.
    * - m1
      - The kit's sf section is a fast nfet with a slow pfet, and fs the reverse.
      - minor
@@ -311,7 +315,7 @@ These were seen on the first cut and miss no row of the specification. They are 
   ff, ss and fs: the fast nfet's footer off-current outweighs the row's leakage there, so the clamp does not set
   VG. Retention and sleep current are met, but the leakage saving of the source bias is lost at that corner.
 - Turning the footers off couples VG below ground (down to -144 mV at ss at the second wake of the macro bench),
-  and outside ff the row's leakage does not bring it back within the bench's 10 us sleep.
+  and outside ff the row's leakage did not bring it back within the bench's 10 us sleep of that run.
 
 Review of the second cut's changes
 ----------------------------------
@@ -419,3 +423,65 @@ late at ss, SE to DLAT is shorter by 0.2 ps at tt and 16 ps at ss, and the suppl
 The local truncation error, not the largest step, sets the step wherever the circuit switches, so the 20 ns step
 changes only the stretches with no switching, chiefly the sleep. It does not hide a functional error there, but
 the errors against 10 ps that it shares with the 2 ns step stay, and the 0.1 ns comparison run measures them.
+
+Review of the shorter second sleep
+----------------------------------
+
+The macro bench's second sleep was shortened from 10 us to 1 us, and the sleep current is now taken in the first
+sleep, which starts from the settled operating point, with CLK running for five cycles before the first wake.
+Before the change was built, a reviewer who had no part in it was given the specification and the changed plan
+(the macro bench's sequence before and after, and the VG and sleep-current figures of the clean-clone run at the
+five corners) and worked the cases below through it on paper, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Only the first wake starts from the settled VG, and there each cell holds only its preset value, which the
+       operating point set and no write ever wrote. A cell that loses its other value at 227 mV of VG (for example
+       in a function_mismatch sample at tt) passes the bench. After entry from written data, VG at 1 us sits
+       below its 10 us values (-116, -80 and -116 mV at tt, ss and fs), so the second wake never sees a raised VG.
+     - medium
+     - Judge wake_read and sleep_retention on both wakes, and add a second start from the operating point with
+       the inverse preset, stopped after its first 16 reads.
+     - Partly built: both wakes were already counted in wake_errors and sleep_errors. The start with the inverse
+       preset is not built, because it costs a second operating point and 21 more cycles in each of the seven
+       whole-macro runs. The 10 us sleep had the same gap. Open.
+   * - D2
+     - If the first wake's SLEEP edge is left open, a read could follow SLEEP by nearly a whole period, the easiest
+       case of the first clock edge after SLEEP falls.
+     - medium
+     - Give the time from SLEEP falling to the CLK rise and use it at both wakes.
+     - Holds as built: SLEEP falls 1.0 ns before the CLK rise at both wakes (benches/macro_stimulus.spice).
+   * - D3
+     - The saving is below the 17% of time points that the second sleep held, because the second sleep keeps its
+       entry and its five clocked cycles and the first sleep gains five.
+     - medium
+     - Stop CLK in the second sleep, which no longer feeds a measurement.
+     - Built: CLK is stopped through the whole second sleep.
+   * - D4
+     - The settled sleep has the highest VG and so the least cell leakage. A shorter sleep draws more (0.259 uA at
+       ff with VG at 160 mV after 10 us).
+     - low
+     - Say that the figure is settled, and print the current at the end of the second sleep as a figure that is
+       not judged.
+     - Built: macro.i_sleep_ua is the settled current, and the bench prints i_sleep_entry_ua over the last five
+       periods of the second sleep.
+   * - D5
+     - VG sampled at or after the SLEEP edge picks up the footer gate's coupling (at least 116 mV at tt), so the
+       check that VG at the first wake is within 10% of its DC level would fail a good macro at sf.
+     - low
+     - Sample VG 1 ns before SLEEP falls.
+     - Built: vg*_first_wake and vg*_wake are sampled 1 ns before SLEEP falls.
+
+Three cases held. Retention after the shorter entry is never harder than in the settled first sleep, because VG
+after 1 us is below its 10 us value and below its DC level at every corner. The settled sleep current at ff is
+the state that the first 16 reads show retained. The clock running in the first sleep leaves footers and
+wordlines off, and the bench holds WE low with D at the inverse of word 0's preset there, so a write slipping
+through in sleep would show in the first read.

@@ -270,3 +270,61 @@ The whole of CI still sums to more than 120 CPU minutes: 350.8 in the clean-clon
 CPU and memory). A whole-macro run took 1,462 CPU s at tt on the schematic on a loaded machine and 1,720 to 1,936 s
 on the extracted slices, whose wiring capacitors the schematic lacks, so the macro bench's cost a clock period was
 not halved; the write bench's 205 runs take 19 to 34 s each. The budget stands in the pending list.
+
+An operating point that cost 200 s
+----------------------------------
+
+Under signoff's ngspice settings the whole-macro deck at tt spends 16 s in setup, and its operating point, not the
+kit's model expansion, was the largest fixed cost of a run: `tran 20n 0.1n` on the macro deck took 218.6 s of
+analysis (334 iterations, 215.8 s of it in matrix load), against 7.6 s with the 293 .ic lines removed, 103 s with
+half of them, 109 s with .nodeset in their place and 4.2 s for a plain `op`, which ignores .ic. ngspice's load
+clears the matrix row of every node held by .ic or .nodeset by searching the sparse matrix once for each of the
+circuit's 19,800 equations, at every operating-point iteration, so the cost is the product of the held nodes, the
+circuit size and the iterations. The first 100 of those iterations were direct Newton steps that failed before
+the solver fell back to gmin stepping. The macro deck now sets `noopiter`, which starts with gmin stepping: 111.7 s
+for the same run, the same state (the tt run of the macro bench read every word right), and about 107 CPU s saved
+in each whole-macro run. The access bench's operating point converges directly (81 iterations, 12 s), and
+noopiter gave it nothing. Runs: scratch copies of the clean-clone macro deck at tt with `rusage all`, under the
+.spiceinit that signoff writes.
+
+The second sleep, the sleep current and the cost a cycle
+--------------------------------------------------------
+
+The 10 us second sleep of the macro bench never reached the settled VG at any corner (160 mV against 310 mV at ff
+after 10 us, and below ground at tt, ss and fs), and the sleep current was read at its end. The settled state is
+where the bench starts, so the sleep current is now read there, over five clock periods before the first wake,
+and the second sleep lasts 1 us with CLK stopped (design review, Review of the shorter second sleep). At tt this
+gave 8,607 time points against 9,056, 0.021 uA of settled sleep current against 0.040 uA at the end of the long
+sleep, the same 415.05 uA of active current and no wrong bit (`signoff sim signoff/riegroundsram.toml macro
+--corner tt --samples 0` in the work tree, 1,272 CPU s with one other simulation on the machine). The long sleep
+had cost only about 500 time points at the 20 ns largest step, so together with noopiter a run is about 12%
+cheaper, not half. The rest of a run is the 82 accesses at about 104 time points each, about 5 Newton iterations
+a point and about 20 ms an iteration (16 ms of model evaluation for 3,700 MOSFETs and 3 ms of factorisation):
+12 to 13 CPU s a cycle. About a third of the points of a cycle follow the breakpoints of the clock and input edges
+and the rest the ripple of the chain and the latches, and neither the device count nor the sequence, which holds
+the reads and writes of the specification's rows at every corner, can drop by half. Seven whole-macro runs
+therefore take about 130 CPU minutes on this machine, more than the 120 that CI is budgeted for the whole project.
+
+A wake read at the fast cold crossing
+-------------------------------------
+
+At ff devices, 1.98 V and -40 C, a crossing that the locked corners leave out, footer_wake read 13 of 16 cells
+with a bitline split below the 50 mV offset bound at SE (41.9 mV at the least), because SE came only 0.038 ns
+after the wordline reached half supply, against 0.081 ns at the locked ff corner. The read wordline lasts as long
+as the fall of the stage after c8 (d1), and that stage's long-channel nfet gains less from the cold and the high
+supply than the row decoder's hvt pull-up that raises the wordline. d1's nfet went from a 0.6 um to a 0.75 um
+channel, so the wordline stays on longer, SE follows later, and both still track an nfet, as the bitline does.
+footer_wake at that crossing then gave SE 0.055 ns after the wordline and no wrong bit, with 81.5 mV at the least
+(`signoff sim signoff/rgs_footer.toml footer_wake --corner ff --at vdd=1.98 --at temp=-40 --samples 0`), and the
+access bench at ss on the extracted slice gave 2.902 ns and a split of 228 mV against 2.864 ns and 168.6 mV.
+
+A latch strobe at fs hot
+------------------------
+
+At fs devices, 1.62 V and 125 C, DLAT rose 0.035 ns after the far sense amplifier's decision, against the 0.05 ns
+of the project row sense_to_latch; with the longer read wordline it was 0.048 ns. Hot fs slows the nfet latch of
+the sense amplifier while the chain's hvt pfets keep their speed. The stage after SE's tap (d3) hands DLAT on with
+its falling edge, through its nfet, which went from a 0.6 um to a 0.7 um channel so that DLAT waits longer exactly
+where the sense latch is slow. The access bench on the extracted slice then gave 0.088 ns at that crossing
+(`signoff sim signoff/riegroundsram.toml access --corner fs --at temp=125 --samples 0`) and 2.933 ns of read access
+at ss, with 0.297 ns from the decision to DLAT there.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rgs.macro_post import count, read_expectations, wrong_bits
+from rgs.macro_post import count, q_settle_ns, read_expectations, wrong_bits
 from rgs.waveform import WaveformError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,3 +119,51 @@ def test_expected_reads_follow_their_complement():
     for (_, before, _), (_, data, group) in zip(reads, reads[1:]):
         if group in ("wake", "retention", "function"):
             assert data == before ^ 0xFFFF
+
+
+def ramp_table(path, edges):
+    """q0 and q1 as 100 ps ramps; edges maps a bit to its (start of ramp, level after) list."""
+    times = sorted({0.0, 40e-9} | {t for ramps in edges.values() for start, _ in ramps for t in (start, start + 100e-12)})
+    header = "time " + " ".join(f"v(q{bit})" for bit in range(16))
+    rows = []
+    for time in times:
+        values = []
+        for bit in range(16):
+            level = 0.0
+            for start, after in edges.get(bit, []):
+                before = level
+                if time >= start + 100e-12:
+                    level = after
+                elif time > start:
+                    level = before + (after - before) * (time - start) / 100e-12
+            values.append(level)
+        rows.append(" ".join(f"{value:.6e}" for value in [time, *values]))
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return read_table(path)
+
+
+def test_settle_is_the_half_supply_crossing_after_the_clock(tmp_path):
+    # clock at 1 ns, q0 ramps from 2.5 ns, so it crosses half supply at 2.55 ns: 1.55 ns after the clock
+    table = ramp_table(tmp_path / "q.txt", {0: [(2.5e-9, VDD)]})
+    assert q_settle_ns(table, [(5e-9, 0x0001, "function")], VDD) == pytest.approx(1.55, abs=1e-6)
+
+
+def test_settle_takes_the_latest_bit_and_read_in_either_order(tmp_path):
+    # read one: q0 at 1.25 ns after its clock, q1 at 2.05 ns; read two: q0 falls 0.85 ns after its clock
+    table = ramp_table(tmp_path / "q.txt", {0: [(2.2e-9, VDD), (11.8e-9, 0.0)], 1: [(3.0e-9, VDD)]})
+    first, second = (5e-9, 0x0003, "function"), (15e-9, 0x0002, "retention")
+    assert q_settle_ns(table, [first, second], VDD) == pytest.approx(2.05, abs=1e-6)
+    assert q_settle_ns(table, [second, first], VDD) == pytest.approx(2.05, abs=1e-6)
+
+
+def test_settle_ignores_unchecked_reads_and_edges_outside_the_window(tmp_path):
+    # the q1 edge at 23 ns belongs to an unchecked read, the q0 edge at 0.5 ns comes before the clock
+    table = ramp_table(tmp_path / "q.txt", {0: [(0.5e-9, VDD), (12.0e-9, 0.0)], 1: [(23.0e-9, VDD)]})
+    reads = [(5e-9, 0x0001, "wake"), (15e-9, 0x0000, "function"), (25e-9, 0x0002, "")]
+    assert q_settle_ns(table, reads, VDD) == pytest.approx(1.05, abs=1e-6)
+
+
+def test_settle_without_any_change_fails(tmp_path):
+    table = ramp_table(tmp_path / "q.txt", {})
+    with pytest.raises(WaveformError):
+        q_settle_ns(table, [(5e-9, 0x0000, "function")], VDD)

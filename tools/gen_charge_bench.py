@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the charge-per-block deck: the macro bench's first 655 ns with each block on its own supply source.
+"""Types out the charge-per-block deck: the macro bench up to the end of its active window, each block on its own supply source.
 
 Writes OUT/rgs_split.spice (split copies of the macro, core, column and timing netlists), OUT/charge.sp and
 OUT/charge.toml (the models configuration with the charge bench added), for
@@ -143,7 +143,10 @@ def main():
     split += split_column((ROOT / "spice/rgs_column.spice").read_text())
     split += split_timing((ROOT / "build/xschem/rgs_timing.spice").read_text())
     (out_dir / "rgs_split.spice").write_text(split)
-    text, stimulus = deck(out_dir, 655, tmax, (335, 655))
+    window = re.search(r"^meas tran i_active avg i\(vvdd\) from=([\d.]+)n to=([\d.]+)n",
+                       (ROOT / "benches/macro.sp").read_text(), re.M)
+    start, stop = float(window.group(1)), float(window.group(2))
+    text, stimulus = deck(out_dir, stop, tmax, (start, stop))
     (out_dir / "charge.sp").write_text(text)
     (out_dir / "stimulus.spice").write_text(stimulus)
     config = (ROOT / "signoff/riegroundsram.toml").read_text()

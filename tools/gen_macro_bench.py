@@ -2,6 +2,7 @@
 """Types out the macro bench's stimulus (benches/macro_stimulus.spice) and its expected reads (benches/macro_reads.csv)."""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,7 @@ SETUP = 1.0         # inputs settle this long before the clock rises
 HOLD = 0.3          # and flip to their complement this long after it
 STROBE = 4.0        # read-access limit
 FIRST_RISE = 5.0
-SLEEP_NS = 10000.0
+SLEEP_NS = 1000.0
 RUNNING_IN_SLEEP = 5
 TSTEP = 20.0        # ns, the largest step; a functional run, timing figures come from the short benches
 WATCHED_ROW = 5
@@ -72,31 +73,40 @@ def build():
         values["we"] = int(kind == "write")
         return values
 
-    time, held = FIRST_RISE, None
+    def run_clock(time):
+        for _ in range(RUNNING_IN_SLEEP):
+            waves.set("clk", time, 1)
+            waves.set("clk", time + PERIOD / 2, 0)
+            time += PERIOD
+        return time
+
+    # the settled sleep current, over five whole periods ending 1 ns before SLEEP falls
+    marks["running_start"] = FIRST_RISE - 2.0
+    marks["running_end"] = FIRST_RISE - 2.0 + RUNNING_IN_SLEEP * PERIOD
+    first_access = run_clock(FIRST_RISE)
+
+    time, held = first_access, None
     for kind, address, data, group in schedule():
         if kind == "sleep":
+            # the clock stays stopped here, the settled first sleep has its running cycles
             marks["sleep_start"] = time - PERIOD + HOLD
-            time += SLEEP_NS - RUNNING_IN_SLEEP * PERIOD
-            # five whole periods, ending before SLEEP falls
-            marks["running_start"] = time - 2.0
-            marks["running_end"] = time - 2.0 + RUNNING_IN_SLEEP * PERIOD
-            for _ in range(RUNNING_IN_SLEEP):
-                waves.set("clk", time, 1)
-                waves.set("clk", time + PERIOD / 2, 0)
-                time += PERIOD
+            time += SLEEP_NS
             waves.set("sleep", time - SETUP, 0)
             marks["wake"] = time - SETUP
             continue
 
         values = levels(kind, address, data if kind == "write" else (held or 0))
-        if time - SETUP > 0:
-            drive(values, time - SETUP)
-        else:
+        if time == first_access:
+            # data at the preset's inverse, so that a write slipping through in sleep shows in the first read
+            values = levels(kind, address, PRESET[address] ^ MASK)
+        if time == first_access:
+            # the first read's inputs are part of the settled state
             for name, level in values.items():
                 waves.points[name] = [(0.0, level)]
-        if time == FIRST_RISE:
             waves.set("sleep", time - SETUP, 0)
             marks["first_wake"] = time - SETUP
+        else:
+            drive(values, time - SETUP)
 
         waves.set("clk", time, 1)
         waves.set("clk", time + PERIOD / 2, 0)
@@ -160,17 +170,20 @@ def control(marks, rises):
     out.append("* supply currents")
     out.append(f"meas tran i_active avg i(vvdd) from={marks['active_start']:.4f}n to={marks['active_end']:.4f}n")
     out.append(f"meas tran i_sleep avg i(vvdd) from={marks['running_start']:.4f}n to={marks['running_end']:.4f}n")
+    out.append(f"meas tran i_sleep_entry avg i(vvdd) from={marks['wake'] - 1.0 - 5 * PERIOD:.4f}n "
+               f"to={marks['wake'] - 1.0:.4f}n")
     out.append("let i_active_ua = -i_active * 1e6")
     out.append("let i_sleep_ua = -i_sleep * 1e6")
-    out.append("print i_active_ua i_sleep_ua")
+    out.append("let i_sleep_entry_ua = -i_sleep_entry * 1e6")
+    out.append("print i_active_ua i_sleep_ua i_sleep_entry_ua")
 
-    out.append("* virtual grounds: settled sleep level, at the second wake, and during an all-bit write")
+    out.append("* virtual grounds: settled sleep level, 1 ns before each wake, and during an all-bit write")
     out.append(f"let vg_dc_all = vector({WORDS})")
     for row in range(WORDS):
         node = f"v({core}.vgf{row})"
         out.append(f"meas tran vg{row}_dc find {node} at=1p")
-        out.append(f"meas tran vg{row}_first_wake find {node} at={marks['first_wake']:.4f}n")
-        out.append(f"meas tran vg{row}_wake find {node} at={marks['wake']:.4f}n")
+        out.append(f"meas tran vg{row}_first_wake find {node} at={marks['first_wake'] - 1.0:.4f}n")
+        out.append(f"meas tran vg{row}_wake find {node} at={marks['wake'] - 1.0:.4f}n")
         out.append(f"let vg{row}_dc_mv = vg{row}_dc * 1000")
         out.append(f"let vg{row}_wake_mv = vg{row}_wake * 1000")
         out.append(f"let vg{row}_first_wake_mv = vg{row}_first_wake * 1000")
@@ -200,7 +213,7 @@ def deck(marks, rises):
     out += [f".include spice/{name}.spice" for name in
             ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
     out += [".include benches/q_load.spice", ".include benches/macro_stimulus.spice", "",
-            ".option klu gmin=1e-15", "", "vvdd vdd 0 {vdd}",
+            ".option klu gmin=1e-15 noopiter", "", "vvdd vdd 0 {vdd}",
             "xmacro vdd 0 clk sleep tm we " + " ".join(f"a{bit}" for bit in range(4)),
             "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
             "+ " + " ".join(f"q{bit}" for bit in range(BITS)) + " bist_done bist_pass rgs_macro", ""]
@@ -209,7 +222,24 @@ def deck(marks, rises):
     return out
 
 
+def fine_variant(out_dir, step):
+    """The same deck at a smaller largest step, with a configuration that adds it as bench macro_fine; outside CI."""
+    root = Path(__file__).resolve().parent.parent
+    out_dir.mkdir(parents=True, exist_ok=True)
+    text = (root / "benches/macro.sp").read_text()
+    text = re.sub(r"^tran \S+ ", f"tran {step}n ", text, count=1, flags=re.M)
+    (out_dir / "macro_fine.sp").write_text(text)
+    config = (root / "signoff/riegroundsram.toml").read_text()
+    config = config.replace('include = "signoff/', 'include = "' + str(root / "signoff") + '/')
+    config = re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(root) + "/" + m.group(1) + "/", config)
+    config += f'\n[[bench]]\nname = "macro_fine"\ndeck = "{out_dir}/macro_fine.sp"\nminutes = 240\n'
+    (out_dir / "macro_fine.toml").write_text(config)
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--fine":
+        fine_variant(Path(sys.argv[2]).resolve(), sys.argv[3])
+        return
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(".")
     waves, reads, rises, marks = build()
     (root / "benches/macro_stimulus.spice").write_text("\n".join(stimulus(waves, marks, rises)) + "\n")

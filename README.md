@@ -213,7 +213,7 @@ power-up.
 
 | Bench | What it runs | Rows |
 | --- | --- | --- |
-| macro | the whole macro from the settled sleep state: wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 10 us of sleep with CLK running for the last five cycles, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
+| macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
 | access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14 then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch, read_split, sense_to_latch |
 | write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release |
 | powerup | the whole macro from VDD ramped from zero in 1 us with TM low and nothing set, then CLK, two writes and three reads of complementary words | powerup |
