@@ -51,11 +51,11 @@ two benches misses its row at any crossing.
      - -1.5
      - 473.5
      - 19.3
-     - 2.786
-     - 185.2
-     - 0.142
-     - 0.371
-     - 168.1
+     - 2.881
+     - 251.8
+     - 0.194
+     - 0.370
+     - 167.9
      - 0
      - 3.0
    * - slow_cold_high
@@ -63,35 +63,35 @@ two benches misses its row at any crossing.
      - -0.5
      - 583.1
      - 26.5
-     - 1.735
-     - 196.5
-     - 0.132
+     - 1.780
+     - 275.9
+     - 0.154
      - 0.173
-     - 187.5
+     - 186.8
      - 0
-     - 3.6
+     - 3.5
    * - fast_cold_high
      - ff, 1.98 V, -40 C
      - 0.5
      - 556.5
      - 10.9
-     - 1.314
-     - 114.9
-     - 0.105
+     - 1.351
+     - 185.2
+     - 0.126
      - 0.150
-     - 233.7
-     - 13
+     - 233.5
+     - 0
      - 4.3
    * - fast_hot_low
      - ff, 1.62 V, 125 C
      - -3.5
      - 466.1
      - 22.0
-     - 2.043
-     - 140.9
-     - 0.115
-     - 0.308
-     - 228.0
+     - 2.119
+     - 213.4
+     - 0.160
+     - 0.307
+     - 227.7
      - 0
      - 3.5
    * - sf_cold
@@ -99,11 +99,11 @@ two benches misses its row at any crossing.
      - -0.5
      - 416.1
      - 21.3
-     - 2.528
-     - 262.4
-     - 0.308
-     - 0.215
-     - 133.2
+     - 2.591
+     - 347.8
+     - 0.333
+     - 0.214
+     - 132.5
      - 0
      - 2.1
    * - fs_hot
@@ -111,11 +111,11 @@ two benches misses its row at any crossing.
      - -2.5
      - 501.6
      - 19.6
-     - 2.353
-     - 144.2
-     - 0.035
-     - 0.439
-     - 220.1
+     - 2.433
+     - 205.7
+     - 0.088
+     - 0.438
+     - 220.2
      - 0
      - 2.9
    * - slow_rc_low
@@ -123,11 +123,11 @@ two benches misses its row at any crossing.
      - -0.5
      - 466.4
      - 18.8
-     - 2.864
-     - 168.6
-     - 0.268
-     - 0.255
-     - 116.1
+     - 2.933
+     - 236.3
+     - 0.297
+     - 0.254
+     - 116.0
      - 0
      - 1.5
    * - fast_rc_high
@@ -135,11 +135,11 @@ two benches misses its row at any crossing.
      - -6.5
      - 528.0
      - 29.6
-     - 1.522
-     - 184.2
-     - 0.099
+     - 1.579
+     - 269.3
+     - 0.131
      - 0.251
-     - 342.4
+     - 342.6
      - 0
      - 6.1
 
@@ -216,8 +216,9 @@ settings of the locked ss and ff corners, stay without effect until the wire res
 sheet resistance (the kit's sky130_fd_pr__res_generic_m1 and _m2, or its sw_sky130_fd_pr__res_generic_m1_rs
 parameter) and the wire capacitances scale with the corner.
 
-The access, write and footer_wake benches were run through the same script on the retimed chain, with the column
-slice and the footer from their extracted layouts where the configuration places them:
+The access, write and footer_wake benches were run through the same script, with the column slice and the footer
+from their extracted layouts where the configuration places them, on the chain with the longer read wordline and
+the later DLAT (d1 and d3 nfets at 0.75 and 0.7 um), in the work tree of the commit that brought them:
 
 ::
 
@@ -225,24 +226,20 @@ slice and the footer from their extracted layouts where the configuration places
    python3 tools/run_crossings.py signoff/riegroundsram.toml write t_write_ns vg_far_all_mv
    python3 tools/run_crossings.py signoff/rgs_footer.toml footer_wake wrong_bits vg_at_wl_mv
 
-One case misses a row: footer_wake at fast_cold_high (ff devices, 1.98 V, -40 C) reads 13 wrong bits in the first
-read after wake, where wake_read allows none. SE comes 0.038 ns after the wordline reaches half supply there,
-against 0.081 ns at the locked ff corner (fast_rc_high gives the same), and the far cell's bitline split at SE is
-51 mV. The chain's long-channel hvt stages gain more from the high supply and the cold than the wordline driver
-and the cell do, and in the first read after wake VG is still settling. The access bench at the same crossing,
-which reads with VG settled and the offset against the data, passes with a split of 114.9 mV. The case stands in
-the pending list: its mend is an SE that tracks the bitline (a replica column) or a longer fixed delay from the
-wordline to SE, which would cost about 0.15 ns of read access at ss.
-
-A second case misses a project row: at fs_hot (fs devices, 1.62 V, 125 C) DLAT rises only 0.035 ns after the far
-sense amplifier's decision, where sense_to_latch asks for 0.05 ns, although every bit reads right (split 144.2 mV,
-read access 2.353 ns). Hot fs slows the nfet sense latch while the hvt pfets of the chain keep their speed. It stands
-in the pending list with the first case, since the same mend, a sense enable and latch strobe that track the
-column, answers both.
+No figure misses its row at any crossing. On the chain before that change two cases missed. footer_wake at
+fast_cold_high read 13 wrong bits in the first read after wake, with SE 0.038 ns after the wordline reached half
+supply and the far cell's split at SE 51 mV: the chain's long-channel stages gained more from the high supply and
+the cold than the wordline driver and the cell did. At fs_hot DLAT rose only 0.035 ns after the far sense
+amplifier's decision against the 0.05 ns of sense_to_latch, because hot fs slows the nfet sense latch while the
+chain's hvt pfets keep their speed. The read wordline now ends on the fall of d1's longer nfet and DLAT waits on the
+fall of d3's longer nfet, so both track an nfet (Design failures, A wake read at the fast cold crossing, and A latch
+strobe at fs hot). SE now comes 0.057 ns after the wordline at fast_cold_high with no wrong bit, the smallest split
+there is 86.5 mV, and DLAT follows the decision by 0.088 ns at fs_hot. Read access at the locked ss corner grew from
+2.864 to 2.933 ns in the same work tree.
 
 Every access run printed all three figures, but `signoff sim` exits with 1 on the access bench because the
 model_access row has no figure until the model exists, so run_crossings.py marks those runs failed; the access
 figures above are read from each run's log in build/crossings/.
 
-The write bench's longest write is at fs_hot (0.439 ns against 0.8 ns), and its smallest VG rise with all sixteen
+The write bench's longest write is at fs_hot (0.438 ns against 0.8 ns), and its smallest VG rise with all sixteen
 bits flipping is at slow_rc_low, the same as the locked ss corner (116 mV against 100 mV).

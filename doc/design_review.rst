@@ -358,8 +358,8 @@ with D changing around the clock edge (ss and ff).
        524 ps at fs, 598 ps at sf, 443 ps at tt and 381 ps at ff, because the extracted sense amplifier decides
        about 0.15 ns later than its schematic (Design failures, A sense decision that the drawing slowed). The project rows
        read_split (at least 100 mV) and sense_to_latch (at least 0.1 ns) now hold both figures at every corner on
-       the extracted slice. Open: no bench has a read that leaves Q unchanged, and the fs-hot crossing of the
-       access bench is not run.
+       the extracted slice. The fs-hot crossing of the access bench first gave 0.035 ns; with d3's nfet at
+       0.7 um it gives 0.088 ns (Corner crossings). Open: no bench has a read that leaves Q unchanged.
    * - C2
      - The power-up bench sets no cell or latch, so each bistable lands where the ramp leaves it. With CLK running
        and WE low, every edge of the ramp reads row 0, whose cells power up symmetric and can stay at their
@@ -401,7 +401,10 @@ with D changing around the clock edge (ss and ff).
      - minor
      - State the netlist beside every read_snm figure, and take the specification's case with one --schematic run
        at each temperature.
-     - Open.
+     - Built: the README states the netlist of each read_snm figure. With the footer's schematic, 40 samples at
+       each temperature gave 428.87 mV at 125 C and 428.74 mV at -40 C, both at sample 21 (`signoff sim
+       signoff/riegroundsram.toml snm --corner tt --at vdd=1.62 --at temp=T --schematic`, work tree of commit
+       9362bf4), against 429.18 and 429.98 mV with the extracted footer in the CI run.
    * - C6
      - The extracted slice and footer carry fixed capacitances, and the estimated wire loads are plain R and C
        elements, so no netlist of the design follows the kit's res and cap corners. The snm and sense benches gave

@@ -245,7 +245,19 @@ uA. The retimed chain of 18 stages with its read wordline ending at SE, a 2 um i
 their DLAT-gated devices halved, smaller register clock and output devices and a GCLK driver sized to its load
 gave 328.1 uA in the charge bench and 328.12 uA in the macro bench at tt, both on the schematic, with no wrong
 bit. With the drawn slice's 20 fF on each bitline the charge bench gives 360.4 uA, and the macro bench on the
-extracted slices 415.1 uA in the clean-clone CI run. The row is still missed (pending list).
+extracted slices 415.1 uA in the clean-clone CI run of commit 9a2db16 (418.3 uA in that of commit 9362bf4, after the
+longer read wordline of the crossing repairs). The row is still missed (pending list).
+
+What is left is mostly loads that every cycle of this architecture drives. Of the 3.60 pC a cycle in the charge
+bench with the bitline wire, the Q pins take about 0.65 pC (sixteen 45 fF loads toggling on every read, every other
+cycle) and the bitlines about 0.7 pC (one bitline of each slice swung fully by every write), so the data path
+alone is about 135 uA. The clocked periphery (timing chain and control drivers, clock gate, GCLK and register
+clock, registers, sense amplifiers, decoders and footers) draws the other 2.2 pC, and the rest of the drawn
+slice's wiring and dummy capacitance adds about 0.55 pC. Meeting 300 uA with a margin of 10% on the extracted slices leaves about
+0.8 pC for that periphery, 60% less than now. No single block holds that much: it takes a register with half
+the clocked devices, a chain with fewer and longer stages, a sense amplifier whose internal nodes do not both
+discharge on every read, and a slice drawn for lower capacitance with its amplifier's dummies tied to the rails,
+which together are a redesign of the column and the control rather than a resizing.
 
 The cost of CI
 --------------
@@ -296,14 +308,16 @@ where the bench starts, so the sleep current is now read there, over five clock 
 and the second sleep lasts 1 us with CLK stopped (design review, Review of the shorter second sleep). At tt this
 gave 8,607 time points against 9,056, 0.021 uA of settled sleep current against 0.040 uA at the end of the long
 sleep, the same 415.05 uA of active current and no wrong bit (`signoff sim signoff/riegroundsram.toml macro
---corner tt --samples 0` in the work tree, 1,272 CPU s with one other simulation on the machine). The long sleep
-had cost only about 500 time points at the 20 ns largest step, so together with noopiter a run is about 12%
-cheaper, not half. The rest of a run is the 82 accesses at about 104 time points each, about 5 Newton iterations
+--corner tt --samples 0` in the work tree, on the chain before the d1 and d3 change). The long sleep had cost only
+about 500 time points at the 20 ns largest step, so together with noopiter a run is about 9% cheaper, not half:
+the clean-clone decks of commits 6518d53 and 9362bf4, run side by side at tt under signoff's settings, took 1,723
+and 1,565 CPU s. The rest of a run is the 82 accesses at about 104 time points each, about 5 Newton iterations
 a point and about 20 ms an iteration (16 ms of model evaluation for 3,700 MOSFETs and 3 ms of factorisation):
 12 to 13 CPU s a cycle. About a third of the points of a cycle follow the breakpoints of the clock and input edges
 and the rest the ripple of the chain and the latches, and neither the device count nor the sequence, which holds
 the reads and writes of the specification's rows at every corner, can drop by half. Seven whole-macro runs
-therefore take about 130 CPU minutes on this machine, more than the 120 that CI is budgeted for the whole project.
+therefore take 180 to 200 CPU minutes on this machine (199.4 in the clean-clone run of commit 9362bf4), more than
+the 120 that CI is budgeted for the whole project.
 
 A wake read at the fast cold crossing
 -------------------------------------

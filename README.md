@@ -39,8 +39,8 @@ Python model are not built yet. Everything that is not met or not built stands i
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9a2db16 (`signoff run` of every configuration,
-63 minutes of wall time on 8 cores), with the column slice and the row footer taken from their extracted layouts in
+Every figure below comes from the clean-clone `.ci/run` of commit 9362bf4 (`signoff run` of every configuration,
+61 minutes of wall time on 8 cores), with the column slice and the row footer taken from their extracted layouts in
 every bench that places them and every other block from its schematic, unless the row says otherwise. Corners are
 tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). signoff's own
 table of the run words every row "on the schematic", because the blocks that are not drawn stay schematics; its
@@ -51,20 +51,20 @@ notes name them, and the slice and footer are not among them.
 | function_typical | 0 bits | 0 | macro, tt | met |
 | function | 0 bits | 0 at every corner | macro, all five | met |
 | function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met |
-| read_access | 4.0 ns | 2.864 ns worst (ss); tt 1.838, ff 1.522, sf 2.318, fs 2.177 | access, all five | met |
-| read_access_stretch | 3.0 ns | 2.864 ns (ss); 2.832 ns on the schematic (`signoff sim signoff/riegroundsram.toml access --corner ss --samples 0 --schematic` in the work tree) | access | met (stretch) |
+| read_access | 4.0 ns | 2.933 ns worst (ss); tt 1.897, ff 1.579, sf 2.405, fs 2.236 | access, all five | met |
+| read_access_stretch | 3.0 ns | 2.933 ns (ss) | access | met (stretch) |
 | sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV (mean -3.8 mV, sigma 11.4 mV) | sense, tt, 40 samples, schematic | met |
-| write_time | 0.8 ns | 0.296 ns worst (sf, sample 40); worst at tt 0.227, ss 0.267, ff 0.269, fs 0.259 | write, all five, 40 samples each | met |
-| read_snm | 100 mV | 429.2 mV worst (125 C, sample 21), 430.0 mV worst (-40 C) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
-| active_current | 300 uA | 415.1 uA (328.1 uA on the schematic, work-tree run below) | macro, tt | missed, pending |
-| sleep_current | 5 uA | 0.259 uA | macro, ff | met |
-| sleep_current_stretch | 2 uA | 0.259 uA | macro, ff | met (stretch) |
+| write_time | 0.8 ns | 0.295 ns worst (sf, sample 40); worst at tt 0.227, ss 0.266, ff 0.269, fs 0.258 | write, all five, 40 samples each | met |
+| read_snm | 100 mV | 429.2 mV worst (125 C, sample 21), 430.0 mV worst (-40 C); with the footer's schematic as the specification asks, 428.9 and 428.7 mV (design review, C5) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
+| active_current | 300 uA | 418.3 uA (365.3 uA on the schematic with the drawn bitline wire, charge bench below) | macro, tt | missed, pending |
+| sleep_current | 5 uA | 0.310 uA, settled | macro, ff | met |
+| sleep_current_stretch | 2 uA | 0.310 uA | macro, ff | met (stretch) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
 | wake_read | 0 bits | 0 at every corner | macro, all five | met |
 | model_access | 15% | none | access | pending: no model yet |
 | bist rows (7) | | none | | pending: no controller yet |
-| read_split (project) | at least 100 mV | 127.9 mV worst (fs); tt 205.0, ss 168.6, ff 184.3, sf 231.8 | access, all five | met |
-| sense_to_latch (project) | at least 0.05 ns | 0.099 ns worst (ff); tt 0.129, ss 0.268, sf 0.196, fs 0.126 | access, all five | met |
+| read_split (project) | at least 100 mV | 188.4 mV worst (fs); tt 284.5, ss 236.3, ff 269.3, sf 312.0 | access, all five | met |
+| sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff); tt 0.160, ss 0.297, sf 0.240, fs 0.155 | access, all five | met |
 | write_footer_release (project) | at least 100 mV | 116.1 mV worst (ss), 342.4 mV at ff | write, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
 | powerup (project) | 0 bits | 0 at tt, ss and ff | powerup, tt, ss, ff | met |
@@ -73,15 +73,31 @@ The rows of the two drawn blocks' own configurations:
 
 | Configuration | Checks | Rows |
 | --- | --- | --- |
-| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match (116 devices, 42 ports), extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.275 ns worst (sf) on the schematic of the slice with its extracted netlist checked by LVS; signoff holds an analog row to the schematic while any cell of its bench has no layout (pending, 'tool:') |
+| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match (116 devices, 42 ports), extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.274 ns worst (sf) on the schematic of the slice with its extracted netlist checked by LVS; signoff holds an analog row to the schematic while any cell of its bench has no layout (pending, 'tool:') |
 | rgs_footer | DRC 0, LVS match (20 devices, 7 ports), extraction | wake_read 0 bits and wake_vg at most 6.1 mV at all five corners, held to the schematic for the same reason |
 
-The sleep current does not include the March C- controller, which is not built. The macro bench is a functional
-run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the timing figures come from the
-access and write benches at a 10 ps step. Its active current agrees with the charge bench, the same sequence at a
-0.5 ns step: 328.12 uA and 328.09 uA at tt on the schematic, from `signoff sim signoff/riegroundsram.toml macro
---corner tt --samples 0 --schematic` and the charge bench in the work tree, one DLAT move before this commit (that
-move lengthens one chain stage from 0.3 to 0.4 um; the charge bench after it is the one in Charge per cycle).
+The sleep current does not include the March C- controller, which is not built. It is the settled current: the
+bench starts from the settled sleep state and reads the supply over five clock periods there, before the first
+wake. Over the last five periods of the second sleep, 1 us after entry from written data, the bench prints
+i_sleep_entry_ua, which no row judges (0.287 uA at ff; at fs the footers' recovery from their turn-off kick makes it
+negative, -0.113 uA).
+
+The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
+timing figures come from the access and write benches at a 10 ps step. The same deck at tt with a 0.1 ns largest
+step (`python3 tools/gen_macro_bench.py --fine build/try/macro_fine 0.1` and `signoff sim
+build/try/macro_fine/macro_fine.toml macro_fine --corner tt --samples 0`, outside CI, on the extracted slices, in
+the work tree of commit 9362bf4) agrees with the CI run:
+
+| Figure at tt | 20 ns step (CI run) | 0.1 ns step |
+| --- | --- | --- |
+| wrong bits (errors, sleep_errors, wake_errors) | 0, 0, 0 | 0, 0, 0 |
+| i_active_ua | 418.33 | 416.92 |
+| latest Q at half supply after its CLK edge, over the checked reads (q_settle_ns) | 1.990 ns | 1.991 ns |
+| VG 1 ns before the second wake | -131 mV | -54 mV |
+| time points, CPU s | 8,632, 1,781 | 22,664, 2,525 |
+
+The active current differs by 0.3%, under the 3% at which CI would take the finer step. The coarse step does
+misplace the slow recovery of VG in the second sleep, which no row judges.
 
 ## Read path
 
@@ -92,42 +108,48 @@ time from the winning sense output at half supply to DLAT at half supply. Extrac
 
 | Corner | t_access_ns | split_mv | sense_to_dlat_ns |
 | --- | --- | --- | --- |
-| tt | 1.838 | 205.0 | 0.129 |
-| ss | 2.864 | 168.6 | 0.268 |
-| ff | 1.522 | 184.3 | 0.099 |
-| sf | 2.318 | 231.8 | 0.196 |
-| fs | 2.177 | 127.9 | 0.126 |
+| tt | 1.897 | 284.5 | 0.160 |
+| ss | 2.933 | 236.3 | 0.297 |
+| ff | 1.579 | 269.3 | 0.131 |
+| sf | 2.405 | 312.0 | 0.240 |
+| fs | 2.236 | 188.4 | 0.155 |
 
 In the first cut the split at SE was 863 mV at ss and the bitline then fell to 0.16 V, because the read wordline
 stayed on past SE. The retimed chain ends the read wordline with SE (WLEN from 0.63 to 0.94 ns after CLK at tt in
 the chain deck with lumped loads), fires SE 0.30 ns after WLEN at tt and 0.42 ns at ss, and opens DLAT 0.44 ns and
-0.68 ns after SE.
+0.68 ns after SE. Those chain-deck times were taken before the nfets of d1 and d3 were lengthened to 0.75 and
+0.7 um, which keeps the read wordline on longer and opens DLAT later where the nfets are slow, for the fast-cold
+and fs-hot crossings (doc/crossings.rst); the access bench above includes that change.
 
 ## Charge per cycle
 
 Charge drawn in one cycle of the macro bench's active window (alternating reads and inverse writes of the
 checkerboard at 100 MHz, every Q bit toggling) by each block, at tt, from the charge bench (tools/gen_charge_bench.py:
-the macro bench's first 655 ns at a 0.5 ns step, each block on its own supply source, schematic). The first cut had
-its estimated 12 fF of bitline wire; this cut's run puts the drawn slice's 20 fF on each bitline.
+the macro bench up to the end of its active window at a 0.5 ns step, each block on its own supply source, schematic).
+The first cut had its estimated 12 fF of bitline wire; this cut's runs put the drawn slice's 20 fF on each bitline.
+The last column is the run of commit 9362bf4's work tree (`python3 tools/gen_charge_bench.py build/charge6 0.5` and
+`signoff sim build/charge6/charge.toml charge --corner tt --samples 0`).
 
-| Block | First cut (8c11986), pC | One register clock buffer (9af3e90), pC | This cut, pC |
-| --- | --- | --- | --- |
-| timing chain and control drivers | 1.057 | 1.063 | 0.771 |
-| clock gate, GCLK and register clock buffer | 0.320 | 0.474 | 0.365 |
-| input registers | 0.731 | 0.436 | 0.351 |
-| decoders and wordlines | 0.164 | 0.164 | 0.126 |
-| footers | 0.094 | 0.094 | 0.096 |
-| precharge and bitlines | 0.690 | 0.691 | 0.688 |
-| cells | 0.059 | 0.060 | 0.056 |
-| write drivers | 0.027 | 0.026 | 0.026 |
-| sense amplifiers | 0.683 | 0.684 | 0.427 |
-| output latches and Q loads | 0.801 | 0.800 | 0.697 |
-| all, as supply current | 462.6 uA | 449.2 uA | 360.4 uA |
+| Block | First cut (8c11986), pC | One register clock buffer (9af3e90), pC | Retimed chain (9a2db16), pC | Longer read wordline (9362bf4), pC |
+| --- | --- | --- | --- | --- |
+| timing chain and control drivers | 1.057 | 1.063 | 0.771 | 0.780 |
+| clock gate, GCLK and register clock buffer | 0.320 | 0.474 | 0.365 | 0.365 |
+| input registers | 0.731 | 0.436 | 0.351 | 0.351 |
+| decoders and wordlines | 0.164 | 0.164 | 0.126 | 0.128 |
+| footers | 0.094 | 0.094 | 0.096 | 0.111 |
+| precharge and bitlines | 0.690 | 0.691 | 0.688 | 0.711 |
+| cells | 0.059 | 0.060 | 0.056 | 0.060 |
+| write drivers | 0.027 | 0.026 | 0.026 | 0.026 |
+| sense amplifiers | 0.683 | 0.684 | 0.427 | 0.428 |
+| output latches and Q loads | 0.801 | 0.800 | 0.697 | 0.692 |
+| all, as supply current | 462.6 uA | 449.2 uA | 360.4 uA | 365.3 uA |
 
-The same bench without the 20 fF of bitline wire gives 328.1 uA, as does the macro bench on the schematic, so the
-bitline wire alone costs 0.33 pC a cycle, nearly all of it in the writes' full swing. The macro bench on the
-extracted slices draws 415.1 uA at tt: the rest of the drawing's capacitance (the cells' and the sense amplifier's
-wiring and the gates of the amplifier's six dummies, whose terminals sit on its latch nodes) adds about 55 uA.
+On the retimed chain the same bench without the 20 fF of bitline wire gave 328.1 uA, as did the macro bench on the
+schematic, so the bitline wire alone costs 0.33 pC a cycle, nearly all of it in the writes' full swing. The longer
+read wordline adds 0.05 pC, mostly in the bitlines and footers. The macro bench on the extracted slices draws
+418.3 uA at tt: the rest of the drawing's capacitance (the cells' and the sense amplifier's wiring and the gates of
+the amplifier's six dummies, whose terminals sit on its latch nodes) adds about 53 uA. What a design under 300 uA
+would need is in doc/failures.rst (The active current of the first cut).
 
 ## CPU and memory
 
@@ -136,25 +158,31 @@ resident set of a run (peak_mem_mb), both printed by each bench.
 
 | Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory |
 | --- | --- | --- | --- | --- |
-| riegroundsram macro | 7 | 1,720 to 1,936 | 217.1 | 2,400 MB |
-| riegroundsram write | 205 | 18.8 to 34.1 | 81.3 | 350 MB |
-| riegroundsram access | 5 | 271 to 365 | 27.4 | 1,461 MB |
-| riegroundsram snm | 80 | 4.5 to 10.6 | 9.0 | 106 MB |
-| riegroundsram powerup | 3 | 146 to 171 | 7.9 | 2,400 MB |
-| riegroundsram sense | 40 | 1.7 to 3.1 | 1.3 | 45 MB |
-| rgs_column slice_write | 5 | 30.2 to 33.6 | 2.7 | 373 MB |
-| rgs_column planted circuit fault (slice_write) | 5 | 25.8 to 34.4 | 2.4 | 373 MB |
-| rgs_footer footer_wake | 5 | 17.6 to 24.9 | 1.7 | 571 MB |
-| all | 355 | | 350.8 | |
+| riegroundsram macro | 7 | 1,558 to 1,781 | 199.4 | 2,401 MB |
+| riegroundsram write | 205 | 20.5 to 36.5 | 87.5 | 349 MB |
+| riegroundsram access | 5 | 258 to 368 | 26.2 | 1,461 MB |
+| riegroundsram snm | 80 | 4.1 to 11.1 | 8.0 | 106 MB |
+| riegroundsram powerup | 3 | 152 to 167 | 7.9 | 2,400 MB |
+| riegroundsram sense | 40 | 1.6 to 3.5 | 1.4 | 45 MB |
+| rgs_column slice_write | 5 | 32.4 to 42.1 | 3.3 | 373 MB |
+| rgs_column planted circuit fault (slice_write) | 5 | 24.7 to 35.1 | 2.3 | 373 MB |
+| rgs_footer footer_wake | 5 | 22.5 to 24.7 | 2.0 | 570 MB |
+| all | 355 | | 338.1 | |
 
-DRC, LVS and extraction take seconds and print no cpu_s. The whole of .ci/run took 63 minutes of wall time on this
+DRC, LVS and extraction take seconds and print no cpu_s. The whole of .ci/run took 61 minutes of wall time on this
 8-core machine with at most six runs at once (the Makefile caps them, because a whole-macro run holds 2.4 GB), and
-the sum of 350.8 CPU minutes would take about 175 minutes on two cores. That is above CI's 120 minutes, and stands
-in the pending list. The macro bench simulates 10.8 us, 1,082 clock periods of which about 90 are accesses: 1.6 to
-1.8 CPU s a period, against 0.9 to 1.1 s in the first cut's own run and 1.5 to 1.8 s in the review's run of it. The
-shorter timing chain and the leaner benches were outweighed by the extracted slices, whose 570 wiring capacitors
-each and 96 more devices the macro now carries, and by running six whole-macro decks at once. The levers used and
-what each saved are in doc/failures.rst (The cost of CI).
+the sum of 338.1 CPU minutes would take about 170 minutes on two cores. That is above CI's 120 minutes, and stands
+in the pending list. Four simulations of the work tree ran beside this CI run (the fine-step macro run, the charge
+bench and the two decks of the comparison below), so its figures are somewhat higher than on an idle machine.
+
+The macro bench now simulates 1.875 us: 82 accesses, 5 clock periods in the settled sleep and 1 us of sleep with
+the clock stopped. The decks of commits 6518d53 (10 us second sleep) and 9362bf4 (1 us, and gmin stepping from the
+start of the operating point), run side by side at tt under signoff's ngspice settings in the same hour as the CI
+run, took 1,723 and 1,565 CPU s for 9,056 and 8,632 time points, 9% less. Almost all of a run is the accesses, at
+about 104 time points and 12 to 13 CPU s each, so the cost of an access did not fall; over the clock periods that
+a run simulates it rose from 1.6 to 8.3 to 9.5 CPU s, because the 1,000 idle periods of the long sleep are gone.
+The levers used and what each saved are in doc/failures.rst (The cost of CI, An operating point that cost 200 s,
+and The second sleep, the sleep current and the cost a cycle).
 
 ## Observations
 
