@@ -10,6 +10,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_macro_bench import configuration_with  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # supply groups of the breakdown, in the order of the table
@@ -149,11 +152,7 @@ def main():
     text, stimulus = deck(out_dir, stop, tmax, (start, stop))
     (out_dir / "charge.sp").write_text(text)
     (out_dir / "stimulus.spice").write_text(stimulus)
-    config = (ROOT / "signoff/riegroundsram.toml").read_text()
-    config = config.replace('include = "signoff/', 'include = "' + str(ROOT / "signoff") + '/')
-    config = re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(ROOT) + "/" + m.group(1) + "/", config)
-    config += f'\n[[bench]]\nname = "charge"\ndeck = "{out_dir}/charge.sp"\nminutes = 90\n'
-    (out_dir / "charge.toml").write_text(config)
+    (out_dir / "charge.toml").write_text(configuration_with(ROOT, "charge", out_dir / "charge.sp", 90))
 
 
 if __name__ == "__main__":

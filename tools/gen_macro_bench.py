@@ -229,11 +229,15 @@ def fine_variant(out_dir, step):
     text = (root / "benches/macro.sp").read_text()
     text = re.sub(r"^tran \S+ ", f"tran {step}n ", text, count=1, flags=re.M)
     (out_dir / "macro_fine.sp").write_text(text)
+    (out_dir / "macro_fine.toml").write_text(configuration_with(root, "macro_fine", out_dir / "macro_fine.sp", 240))
+
+
+def configuration_with(root, name, deck, minutes):
+    """The macro's configuration with one more bench, its paths absolute so that the file can sit in build/."""
     config = (root / "signoff/riegroundsram.toml").read_text()
     config = config.replace('include = "signoff/', 'include = "' + str(root / "signoff") + '/')
     config = re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(root) + "/" + m.group(1) + "/", config)
-    config += f'\n[[bench]]\nname = "macro_fine"\ndeck = "{out_dir}/macro_fine.sp"\nminutes = 240\n'
-    (out_dir / "macro_fine.toml").write_text(config)
+    return config + f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\nminutes = {minutes}\n'
 
 
 def main():
