@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from rgs.spiceout import SimulationError, require, values
-from rgs.waveform import WaveformError, read_table, sample
+from rgs.waveform import WaveformError, crossings, read_table, sample
 
 BITS = 16
 ROWS = 16
@@ -170,21 +170,6 @@ def last_bit_ns(found, clock_name="t_clk"):
     """CLK rise to the last Q bit at half supply, in ns."""
     clock, *bits = require(found, [clock_name] + [f"t_q{bit}" for bit in range(BITS)])
     return (max(bits) - clock) * 1e9
-
-
-def crossings(table, name, level, edge):
-    """Times at which a vector passes level, rising or falling, interpolated between points."""
-    if name not in table:
-        raise WaveformError(f"no vector {name}")
-    time, wave = table[next(iter(table))], table[name]
-    above = wave > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif edge == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        raise ValueError(edge)
-    return [float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])) for i in index]
 
 
 def first_between(times, start, end, what):

@@ -5,9 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from rgs.waveform import WaveformError, read_table, sample
+from rgs.waveform import WaveformError, crossings, read_table, sample
 
 BITS = 16
 STROBE = 4.0e-9
@@ -47,33 +45,18 @@ def count(table, reads, vdd):
     return {figure: sum(per_group.get(group, 0) for group in groups) for figure, groups in COUNTED.items()}
 
 
-def last_crossing(time, wave, level, start, end):
-    """Latest time in [start, end] at which the wave passes level either way, or None."""
-    above = wave > level
-    index = np.nonzero(above[:-1] != above[1:])[0]
-    found = None
-    for i in index:
-        at = time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
-        if start <= at <= end:
-            found = at if found is None else max(found, at)
-    return found
-
-
 def q_settle_ns(table, reads, vdd, strobe=STROBE):
     """Latest last half-supply crossing of any Q bit after its clock edge, over the checked reads."""
-    time = table[next(iter(table))]
+    edges = [time for bit in range(BITS) for edge in ("rise", "fall")
+             for time in crossings(table, f"v(q{bit})", vdd / 2, edge)]
     latest = None
     for at, _, group in reads:
         if not group:
             continue
         clock = at - strobe
-        for bit in range(BITS):
-            name = f"v(q{bit})"
-            if name not in table:
-                raise WaveformError(f"no vector {name}")
-            crossing = last_crossing(time, table[name], vdd / 2, clock, at)
-            if crossing is not None:
-                latest = crossing - clock if latest is None else max(latest, crossing - clock)
+        inside = [time - clock for time in edges if clock <= time <= at]
+        if inside:
+            latest = max(inside) if latest is None else max(latest, *inside)
     if latest is None:
         raise WaveformError("no Q bit changes within any checked read")
     return latest * 1e9

@@ -40,3 +40,18 @@ def sample(table, name, time):
     if not scale[0] <= time <= scale[-1] or math.isnan(time):
         raise WaveformError(f"time {time} lies outside {scale[0]} to {scale[-1]}")
     return float(np.interp(time, scale, table[name]))
+
+
+def crossings(table, name, level, edge):
+    """Times at which a vector passes level, rising or falling, interpolated between points."""
+    if name not in table:
+        raise WaveformError(f"no vector {name}")
+    time, wave = table[next(iter(table))], table[name]
+    above = wave > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(edge)
+    return [float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])) for i in index]

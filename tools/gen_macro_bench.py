@@ -95,17 +95,16 @@ def build():
             marks["wake"] = time - SETUP
             continue
 
-        values = levels(kind, address, data if kind == "write" else (held or 0))
         if time == first_access:
-            # data at the preset's inverse, so that a write slipping through in sleep shows in the first read
+            # the first read's inputs are part of the settled state, data at the preset's inverse so that a write
+            # slipping through in sleep shows in that read
             values = levels(kind, address, PRESET[address] ^ MASK)
-        if time == first_access:
-            # the first read's inputs are part of the settled state
             for name, level in values.items():
                 waves.points[name] = [(0.0, level)]
             waves.set("sleep", time - SETUP, 0)
             marks["first_wake"] = time - SETUP
         else:
+            values = levels(kind, address, data if kind == "write" else (held or 0))
             drive(values, time - SETUP)
 
         waves.set("clk", time, 1)
@@ -170,7 +169,7 @@ def control(marks, rises):
     out.append("* supply currents")
     out.append(f"meas tran i_active avg i(vvdd) from={marks['active_start']:.4f}n to={marks['active_end']:.4f}n")
     out.append(f"meas tran i_sleep avg i(vvdd) from={marks['running_start']:.4f}n to={marks['running_end']:.4f}n")
-    out.append(f"meas tran i_sleep_entry avg i(vvdd) from={marks['wake'] - 1.0 - 5 * PERIOD:.4f}n "
+    out.append(f"meas tran i_sleep_entry avg i(vvdd) from={marks['wake'] - 1.0 - RUNNING_IN_SLEEP * PERIOD:.4f}n "
                f"to={marks['wake'] - 1.0:.4f}n")
     out.append("let i_active_ua = -i_active * 1e6")
     out.append("let i_sleep_ua = -i_sleep * 1e6")
