@@ -41,8 +41,9 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml tools/merge_extracted.py
 test: netlists
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, whole; at most six runs at once, because a whole-macro run holds 2.4 GB
-JOBS := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# every configuration in signoff/, whole; at most four runs at once, because a whole-macro run holds 2.4 GB and
+# took 29% more CPU time among six runs at once than beside one other
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: netlists layouts merged
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

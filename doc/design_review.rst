@@ -359,7 +359,11 @@ with D changing around the clock edge (ss and ff).
        about 0.15 ns later than its schematic (Design failures, A sense decision that the drawing slowed). The project rows
        read_split (at least 100 mV) and sense_to_latch (at least 0.1 ns) now hold both figures at every corner on
        the extracted slice. The fs-hot crossing of the access bench first gave 0.035 ns; with d3's nfet at
-       0.7 um it gives 0.088 ns (Corner crossings). Open: no bench has a read that leaves Q unchanged.
+       0.7 um it gives 0.088 ns (Corner crossings). Built later: the access bench's first read fetches the
+       data that Q already holds, and the project row held_output holds the largest move of any Q bit in that
+       read to 100 mV. On the extracted slice it was 0.90 mV at tt, 0.55 mV at ss, 1.28 mV at ff, 0.72 mV at sf,
+       0.70 mV at fs and 0.78 mV at the fs-hot crossing (`signoff sim signoff/riegroundsram.toml access --corner C --samples 0`, work tree,
+       with `--at temp=125` for the crossing).
    * - C2
      - The power-up bench sets no cell or latch, so each bistable lands where the ramp leaves it. With CLK running
        and WE low, every edge of the ramp reads row 0, whose cells power up symmetric and can stay at their

@@ -99,9 +99,9 @@ Whole rows metastable at the settled sleep start
 The macro bench set its preset pattern with .nodeset. In one run the operating point put the cells of fifteen
 rows near their metastable point, their crowbar current lifted VG to 0.64 to 0.71 V, and the first sixteen reads
 after wake lost 134 bits at tt. A nodeset is only a starting guess, and with VG floating in sleep the solver found
-another solution. The high node of every cell, output latch and register slave is now held with .ic through the
-operating point and released at the start, and the same bench at tt then read every word right, with every row's
-VG at 227 mV.
+another solution. The high node of every cell, output latch and register slave is now held through the
+operating point and released at the start (first with .ic, now with switches, Presets that cost 90 s), and the same
+bench at tt then read every word right, with every row's VG at 227 mV.
 
 Measures evaluated twice
 ------------------------
@@ -342,3 +342,41 @@ its falling edge, through its nfet, which went from a 0.6 um to a 0.7 um channel
 where the sense latch is slow. The access bench on the extracted slice then gave 0.088 ns at that crossing
 (`signoff sim signoff/riegroundsram.toml access --corner fs --at temp=125 --samples 0`) and 2.933 ns of read access
 at ss, with 0.297 ns from the decision to DLAT there.
+
+Presets that cost 90 s, and the settings that were tried
+--------------------------------------------------------
+
+After noopiter, the operating point was still about 90 CPU s of every whole-macro run. A copy of the tt macro deck
+stopped at 145 ns, run with `rusage all` under signoff's .spiceinit, spent 94 s of its 213 s of analysis in the
+operating point (116 iterations) and 120 s in the transient (1,122 points, 6,360 iterations). Every .ic node costs
+a search over all 19,800 equations at each of those iterations. The macro and access benches now hold each preset
+node through a switch to VDD or ground that opens 1 ps into the transient (rgs/preset.py, 1e15 ohm when open).
+The same copy then took 2.5 s for its operating point and started from the same state within 20 uV at every
+node. The whole tt macro run gave the same figures as with .ic (418.33 uA, 0.0212 uA of settled sleep current, no
+wrong bit, Q settling 1.9901 ns), and the access bench at tt gave the same four figures with 164 CPU s against
+204 s (`signoff sim` of both benches in the work tree).
+
+Simulator settings were measured on the whole tt macro run and not taken. The first two runs below ran side by
+side, and so did the last three.
+
+======================  =====  ===========  =========================================================
+Deck at tt              CPU s  Time points  What moved
+======================  =====  ===========  =========================================================
+.ic presets             1,104  8,632
+.ic, bypass=1             948  8,632        settled sleep current 0.0179 uA against 0.0211 uA
+switch presets          1,094  8,652
+switches, trtol=14        896  6,683        Q settling 2.033 ns against 1.990 ns, 421.0 against 418.3 uA
+switches, chgtol=1e-13    730  4,995        78 wrong bits, 441.9 uA
+======================  =====  ===========  =========================================================
+
+On the 145 ns copy, abstol=1e-10 and vntol=1e-5 left the 5.6 Newton iterations a time point as they were, so
+those iterations are not set by the tolerances.
+
+The CPU time of a run also depends on what runs beside it. The tt macro run of the clean-clone CI of commit
+c003b67 took 1,423 CPU s with six runs at once, against 1,104 s for the same deck beside one other run. The
+Makefile now runs at most four at once.
+
+No setting or schedule brings the whole of CI to 120 CPU minutes. A whole-macro run is about 1,000 CPU s with
+few runs beside it (82 accesses at about 104 time points, 5.6 iterations a point and 17 to 20 ms an iteration),
+and the specification's rows need seven of them, about 117 minutes. The write bench's 205 runs of 15 to 20 s add
+about 60. The pending list keeps the budget open with these figures.

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from rgs.preset import preset_switches
 from rgs.spiceout import SimulationError, require, values
 from rgs.waveform import WaveformError, crossings, read_table, sample
 
@@ -135,6 +136,30 @@ def far_table_name(data_bit):
     return f"far_slice{data_bit}.txt"
 
 
+def held_table_name(data_bit):
+    return f"held_q{data_bit}.txt"
+
+
+def held_q_excursion_mv(table, held_bit, vdd):
+    """Largest move of any Q bit away from the level it holds, between the first and second CLK rise.
+
+    That first read fetches the data Q already holds, so the output latch must leave Q where it is.
+    """
+    edges = crossings(table, "v(clk)", vdd / 2, "rise")
+    if len(edges) < 2:
+        raise WaveformError(f"{len(edges)} clock edges where the held read needs two")
+    scale = table[next(iter(table))]
+    window = (scale >= edges[0]) & (scale < edges[1])
+    worst = 0.0
+    for bit in range(BITS):
+        name = f"v(q{bit})"
+        level = sample(table, name, edges[0])
+        if abs(level - held_bit * vdd) > vdd / 10:
+            raise WaveformError(f"q{bit} is at {level:.3f} V at the first edge, not holding {held_bit}")
+        worst = max(worst, float(np.max(np.abs(table[name][window] - level))))
+    return worst * 1000
+
+
 def access_deck(environment, data_bit, shift_mv):
     vdd = float(environment["SIGNOFF_VDD"])
     body = own_lines(ROOT / "benches/access_path.sp")
@@ -142,6 +167,7 @@ def access_deck(environment, data_bit, shift_mv):
     far_node, sense_devices = far_slice(Path(environment["SIGNOFF_NETLIST"]).read_text())
 
     # row 15 is read last; every other row holds its complement, so the unread cells leak against the split
+    held = []
     for bit in range(BITS):
         for row in range(ROWS) if bit == FAR else READ_ROWS:
             level = data_bit if row == ROWS - 1 else 1 - data_bit
@@ -149,19 +175,21 @@ def access_deck(environment, data_bit, shift_mv):
                 q, qb = far_node(row, "q"), far_node(row, "qb")
             else:
                 q, qb = f"xcore.xcolumn{bit}.x{row}.q", f"xcore.xcolumn{bit}.x{row}.qb"
-            lines.append(f".ic v({q})={level * vdd} v({qb})={(1 - level) * vdd}")
-        # q starts at the data of row 15, so both reads toggle it
-        lines.append(f".ic v(xcore.xdout{bit}.{'qs' if data_bit else 'qr'})={vdd}")
+            held += [(q, "vdd" if level else "0"), (qb, "0" if level else "vdd")]
+        # q starts at the data of row 14, so the first read leaves it unchanged and the second toggles it
+        held.append((f"xcore.xdout{bit}.{'qr' if data_bit else 'qs'}", "vdd"))
 
     # registers hold a read of row 0 before the first edge, so that edge never starts as a write
     outputs = {f"a{bit}": f"ar{bit}" for bit in range(4)} | {f"d{bit}": f"dr{bit}" for bit in range(BITS)}
     for register, output in (outputs | {"we": "we_r"}).items():
-        lines.append(f".ic v(xcore.xreg_{register}.s1)={vdd} v(xcore.{output})=0")
+        held += [(f"xcore.xreg_{register}.s1", "vdd"), (f"xcore.{output}", "0")]
+    lines += preset_switches(held)
 
     lines += [".csparam half_supply = {vdd/2}", ".control", "set num_threads=1", *shift_alter(sense_devices, shift_mv),
               "tran 10p 20n", "meas tran t_clk when v(clk)=half_supply rise=2"]
     lines += [f"meas tran t_q{bit} when v(q{bit})=half_supply cross=1 td=12n" for bit in range(BITS)]
     lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {far_table_name(data_bit)} " + " ".join(FAR_NODES.values())]
+    lines.append(f"wrdata {held_table_name(data_bit)} v(clk) " + " ".join(f"v(q{bit})" for bit in range(BITS)))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -248,7 +276,7 @@ def main():
             figures[f"shift_{name}_mv"], figures[f"cal_{name}_mv"] = shift, offset
 
         # a 1 needs bl above blb, so a positive offset works against it
-        times, far = {}, {}
+        times, far, held = {}, {}, {}
         for data_bit, name in ((1, "pos"), (0, "neg")):
             deck = access_deck(environment, data_bit, figures[f"shift_{name}_mv"])
             found = run_deck(deck, folder, f"read{data_bit}")
@@ -256,6 +284,8 @@ def main():
             times[data_bit] = last_bit_ns(found)
             table = read_table(folder / far_table_name(data_bit))
             far[data_bit] = worst_far_reads(far_reads(table, [1 - data_bit, data_bit], float(environment["SIGNOFF_VDD"])))
+            held[data_bit] = held_q_excursion_mv(read_table(folder / held_table_name(data_bit)), 1 - data_bit,
+                                                 float(environment["SIGNOFF_VDD"]))
     except (SimulationError, WaveformError) as error:
         sys.exit(f"access: {error}")
 
@@ -270,6 +300,9 @@ def main():
     print(f"sense_to_dlat_one_ns = {far[1][1]:.4f}")
     print(f"sense_to_dlat_zero_ns = {far[0][1]:.4f}")
     print(f"sense_to_dlat_ns = {min(far[1][1], far[0][1]):.4f}")
+    print(f"held_q_zero_mv = {held[1]:.2f}")
+    print(f"held_q_one_mv = {held[0]:.2f}")
+    print(f"held_q_mv = {max(held.values()):.2f}")
     print(f"cpu_s = {cpu_seconds():.2f}")
     print(f"peak_mem_mb = {peak_memory_mb():.0f}")
 

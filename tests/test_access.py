@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rgs.access import calibrate, far_reads, far_slice, last_bit_ns, shift_alter, worst_far_reads
+from rgs.access import calibrate, far_reads, far_slice, held_q_excursion_mv, last_bit_ns, shift_alter, worst_far_reads
 from rgs.spiceout import SimulationError, values
 from rgs.waveform import WaveformError, read_table
 
@@ -168,3 +168,44 @@ def test_extraction_without_the_input_device_fails():
 def test_netlist_without_the_slice_fails():
     with pytest.raises(SimulationError):
         far_slice(".subckt rgs_core a b\n.ends\n")
+
+
+# q held through the read between the clock edges at 2 and 12 ns, toggled only after the second edge
+
+
+def held(name, held_bit=0):
+    return held_q_excursion_mv(read_table(CASES / name), held_bit, VDD)
+
+
+def test_largest_move_of_a_held_q():
+    assert held("access_held_low.txt") == pytest.approx(60.0, abs=0.01)
+
+
+def test_largest_move_in_either_order():
+    assert held("access_held_low_swapped.txt") == pytest.approx(60.0, abs=0.01)
+
+
+def test_dip_of_a_q_held_high():
+    assert held("access_held_high.txt", 1) == pytest.approx(80.0, abs=0.01)
+
+
+def test_q_not_at_its_held_level_fails():
+    with pytest.raises(WaveformError, match="q5"):
+        held("access_held_not_holding.txt")
+    with pytest.raises(WaveformError, match="q0"):
+        held("access_held_low.txt", 1)
+
+
+def test_one_clock_edge_fails():
+    with pytest.raises(WaveformError, match="clock edges"):
+        held("access_held_one_edge.txt")
+
+
+def test_missing_q_vector_fails():
+    with pytest.raises(WaveformError, match="q7"):
+        held("access_held_no_q7.txt")
+
+
+def test_garbled_held_table_fails():
+    with pytest.raises(WaveformError, match="unreadable"):
+        held("access_garbled.txt")

@@ -6,6 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rgs.preset import preset_switches  # noqa: E402
+
 WORDS = 16
 BITS = 16
 PERIOD = 10.0       # ns
@@ -146,16 +149,18 @@ def stimulus(waves, marks, rises):
 
     # the high node of every latch is held through the operating point and released at the start: a nodeset is only
     # a guess, and with VG floating in sleep it let whole rows settle metastable
-    out += ["", "* settled sleep state: the preset pattern in every cell, q holding the complement of word 0"]
+    held = []
     for word in range(WORDS):
         for bit in range(BITS):
             node = "q" if (PRESET[word] >> bit) & 1 else "qb"
-            out.append(f".ic v({core}.xcolumn{bit}.{cell_node(word, node)})={{vdd}}")
+            held.append(f"{core}.xcolumn{bit}.{cell_node(word, node)}")
     for bit in range(BITS):
         node = "qs" if ((PRESET[0] ^ MASK) >> bit) & 1 else "qr"
-        out.append(f".ic v({core}.xdout{bit}.{node})={{vdd}}")
+        held.append(f"{core}.xdout{bit}.{node}")
     registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["we"]
-    out += [f".ic v({core}.xreg_{name}.s1)={{vdd}}" for name in registers]
+    held += [f"{core}.xreg_{name}.s1" for name in registers]
+    out += ["", "* settled sleep state: the preset pattern in every cell, q holding the complement of word 0"]
+    out += preset_switches([(node, "vdd") for node in held])
 
     out.append(".save " + " ".join(f"v(q{bit})" for bit in range(BITS)) + " i(vvdd)")
     out.append(".save " + " ".join(f"v({core}.vgf{row})" for row in range(WORDS)) + f" v({core}.vg{WATCHED_ROW}_15)")

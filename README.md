@@ -65,6 +65,7 @@ notes name them, and the slice and footer are not among them.
 | bist rows (7) | | none | | pending: no controller yet |
 | read_split (project) | at least 100 mV | 188.4 mV worst (fs); tt 284.5, ss 236.3, ff 269.3, sf 312.0 | access, all five | met |
 | sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff); tt 0.160, ss 0.297, sf 0.240, fs 0.155 | access, all five | met |
+| held_output (project) | at most 100 mV | 1.28 mV worst (ff); tt 0.90, ss 0.55, sf 0.72, fs 0.70 (work tree, below) | access, all five | met |
 | write_footer_release (project) | at least 100 mV | 116.1 mV worst (ss), 342.4 mV at ff | write, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
 | powerup (project) | 0 bits | 0 at tt, ss and ff | powerup, tt, ss, ff | met |
@@ -121,6 +122,23 @@ the chain deck with lumped loads), fires SE 0.30 ns after WLEN at tt and 0.42 ns
 0.7 um, which keeps the read wordline on longer and opens DLAT later where the nfets are slow, for the fast-cold
 and fs-hot crossings (doc/crossings.rst); the access bench above includes that change.
 
+Q is preset to the data of row 14, so the first read fetches what Q already holds and the output latch opens on a
+decision that changes nothing. The bench prints the largest move of any Q bit during that read (held_q_mv, row
+held_output); an output latch opened on an undecided sense amplifier would pull up both of its sides and glitch Q.
+The second read toggles Q and gives the access time as before. These runs were made in the work tree on top of
+commit c003b67 (`signoff sim signoff/riegroundsram.toml access --corner C --samples 0`, extracted slice), at tt, ss
+and fs with .ic presets and at ff and sf with the preset switches that replaced them (doc/failures.rst, Presets
+that cost 90 s); at tt both gave the same figures, and every corner gave the table's t_access_ns, split_mv and
+sense_to_dlat_ns to its last digit.
+
+| Corner | held_q_mv, Q held low | held_q_mv, Q held high |
+| --- | --- | --- |
+| tt | 0.90 | 0.44 |
+| ss | 0.55 | 0.32 |
+| ff | 1.28 | 0.48 |
+| sf | 0.72 | 0.41 |
+| fs | 0.70 | 0.34 |
+
 ## Charge per cycle
 
 Charge drawn in one cycle of the macro bench's active window (alternating reads and inverse writes of the
@@ -153,36 +171,36 @@ would need is in doc/failures.rst (The active current of the first cut).
 
 ## CPU and memory
 
-CPU seconds are those that every run printed (cpu_s) in the clean-clone run above, and peak memory the largest
-resident set of a run (peak_mem_mb), both printed by each bench.
+CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
+(peak_mem_mb), both printed by each bench. The table is the clean-clone `.ci/run` of commit c003b67 (exit 0,
+SIGNOFF OPEN on all three configurations, 49.6 minutes of wall time on 8 cores with at most six runs at once and
+nothing else running), whose benches are those of the results above.
 
 | Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory |
 | --- | --- | --- | --- | --- |
-| riegroundsram macro | 7 | 1,558 to 1,781 | 199.4 | 2,401 MB |
-| riegroundsram write | 205 | 20.5 to 36.5 | 87.5 | 349 MB |
-| riegroundsram access | 5 | 258 to 368 | 26.2 | 1,461 MB |
-| riegroundsram snm | 80 | 4.1 to 11.1 | 8.0 | 106 MB |
-| riegroundsram powerup | 3 | 152 to 167 | 7.9 | 2,400 MB |
-| riegroundsram sense | 40 | 1.6 to 3.5 | 1.4 | 45 MB |
-| rgs_column slice_write | 5 | 32.4 to 42.1 | 3.3 | 373 MB |
-| rgs_column planted circuit fault (slice_write) | 5 | 24.7 to 35.1 | 2.3 | 373 MB |
-| rgs_footer footer_wake | 5 | 22.5 to 24.7 | 2.0 | 570 MB |
-| all | 355 | | 338.1 | |
+| riegroundsram macro | 7 | 1,396 to 1,508 | 168.7 | 2,401 MB |
+| riegroundsram write | 205 | 16.8 to 30.3 | 71.3 | 350 MB |
+| riegroundsram access | 5 | 218 to 292 | 20.8 | 1,461 MB |
+| riegroundsram powerup | 3 | 130 to 160 | 7.1 | 2,399 MB |
+| riegroundsram snm | 80 | 3.6 to 6.1 | 6.0 | 106 MB |
+| riegroundsram sense | 40 | 1.5 to 1.6 | 1.1 | 45 MB |
+| rgs_column slice_write | 5 | 24.3 to 26.0 | 2.1 | 373 MB |
+| rgs_column planted circuit fault (slice_write) | 5 | 19.1 to 23.4 | 1.8 | 373 MB |
+| rgs_footer footer_wake | 5 | 14.8 to 15.7 | 1.3 | 571 MB |
+| all | 355 | | 280.2 | |
 
-DRC, LVS and extraction take seconds and print no cpu_s. The whole of .ci/run took 61 minutes of wall time on this
-8-core machine with at most six runs at once (the Makefile caps them, because a whole-macro run holds 2.4 GB), and
-the sum of 338.1 CPU minutes would take about 170 minutes on two cores. That is above CI's 120 minutes, and stands
-in the pending list. Four simulations of the work tree ran beside this CI run (the fine-step macro run, the charge
-bench and the two decks of the comparison below), so its figures are somewhat higher than on an idle machine.
+DRC, LVS and extraction take seconds and print no cpu_s. The sum of 280.2 CPU minutes would take about 140 minutes
+on two cores, above CI's 120, and the budget of 120 CPU minutes stands in the pending list.
 
-The macro bench now simulates 1.875 us: 82 accesses, 5 clock periods in the settled sleep and 1 us of sleep with
-the clock stopped. The decks of commits 6518d53 (10 us second sleep) and 9362bf4 (1 us, and gmin stepping from the
-start of the operating point), run side by side at tt under signoff's ngspice settings in the same hour as the CI
-run, took 1,723 and 1,565 CPU s for 9,056 and 8,632 time points, 9% less. Almost all of a run is the accesses, at
-about 104 time points and 12 to 13 CPU s each, so the cost of an access did not fall; over the clock periods that
-a run simulates it rose from 1.6 to 8.3 to 9.5 CPU s, because the 1,000 idle periods of the long sleep are gone.
-The levers used and what each saved are in doc/failures.rst (The cost of CI, An operating point that cost 200 s,
-and The second sleep, the sleep current and the cost a cycle).
+Since that run, the macro and access benches preset their latches through switches that open 1 ps into the
+transient instead of .ic, which saves the operating point's 90 CPU s in each whole-macro run and about 40 s in each
+access run with the same figures, and the Makefile runs at most four benches at once, because the tt macro run took
+1,423 CPU s among six runs against 1,104 s beside one other. A whole-macro run still costs about 1,000 CPU s with
+few runs beside it, about 12 CPU s for each of its 82 accesses, and seven of them are about 117 CPU minutes, so the
+budget cannot be met with the rows' sequences on this simulator. doc/failures.rst gives the levers used, what each
+saved, and the simulator settings that were measured and not taken (The cost of CI, An operating point that cost
+200 s, The second sleep, the sleep current and the cost a cycle, and Presets that cost 90 s, and the settings that
+were tried).
 
 ## Observations
 
@@ -242,7 +260,7 @@ power-up.
 | Bench | What it runs | Rows |
 | --- | --- | --- |
 | macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
-| access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14 then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch, read_split, sense_to_latch |
+| access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14, whose data Q already holds, then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch, read_split, sense_to_latch, held_output |
 | write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release |
 | powerup | the whole macro from VDD ramped from zero in 1 us with TM low and nothing set, then CLK, two writes and three reads of complementary words | powerup |
 | snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm |
@@ -261,7 +279,7 @@ bench (tools/gen_charge_bench.py) and the corner crossings (tools/run_crossings.
 | layout/ | Magic scripts that draw the column slice and the row footer into build/layout (`make layouts`) |
 | spice/ | the column slice, the core and macro, the access bench's core and its two-row slice, the loads of a drawn slice for benches built from leaf cells, and the estimated wire loads; rgs_core, rgs_core_access, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
 | benches/ | ngspice decks, the access command's deck, and the decks that tools/ types out (macro, write, slice_write, powerup, the R1 runs) |
-| rgs/ | the measurements that the project writes: the macro bench's read checks, the read-SNM square, the access command |
+| rgs/ | the measurements that the project writes (the macro bench's read checks, the read-SNM square, the access command) and the switches that preset latches in the macro and access decks |
 | tools/ | the generators, the merge of the extracted fingers (`make merged`), the charge bench, the crossings runner and the layout plots |
 | tests/ | unit tests of the measurements and of the generated files; tests/cases holds their inputs, tests/faults the deliberate test bugs of the planted faults |
 | doc/ | the design review, the design failures, the corner crossings and the layout plots |
