@@ -376,7 +376,21 @@ The CPU time of a run also depends on what runs beside it. The tt macro run of t
 c003b67 took 1,423 CPU s with six runs at once, against 1,104 s for the same deck beside one other run. The
 Makefile now runs at most four at once.
 
+In the clean-clone CI run of commit 35d10a8, with both changes, the seven whole-macro runs took 142.7 CPU minutes
+against 168.7 in that of commit c003b67, the write bench 57.2 against 71.3 and the access bench 14.5 against 20.8,
+and the whole of CI 232.8 against 280.2 (README, CPU and memory).
+
 No setting or schedule brings the whole of CI to 120 CPU minutes. A whole-macro run is about 1,000 CPU s with
 few runs beside it (82 accesses at about 104 time points, 5.6 iterations a point and 17 to 20 ms an iteration),
 and the specification's rows need seven of them, about 117 minutes. The write bench's 205 runs of 15 to 20 s add
 about 60. The pending list keeps the budget open with these figures.
+
+A held read that signoff left unmeasured
+----------------------------------------
+
+The clean-clone run of commit 35d10a8 ended in SIGNOFF FAIL on the new row held_output, although the access bench
+printed 0.55 to 1.28 mV at the five corners against its 100 mV bound: signoff reads a figure that far inside its
+bound as printed in the wrong unit and leaves the row unmeasured. The `signoff sim` runs of the held read had said
+so in a line that the work-tree check, which read only the printed figures, did not look at. The access bench now
+lists held_q_mv in `as_printed`, which tells signoff that the unit is right, and
+`signoff sim signoff/riegroundsram.toml access --corner ff --samples 0` then measured the row.

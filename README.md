@@ -41,7 +41,11 @@ Python model are not built yet. Everything that is not met or not built stands i
 
 Every figure below comes from the clean-clone `.ci/run` of commit 9362bf4 (`signoff run` of every configuration,
 61 minutes of wall time on 8 cores), with the column slice and the row footer taken from their extracted layouts in
-every bench that places them and every other block from its schematic, unless the row says otherwise. Corners are
+every bench that places them and every other block from its schematic, unless the row says otherwise. The
+clean-clone run of commit 35d10a8, after the preset switches and the held read, printed every one of these figures
+again to the digits shown, and gave the held_output figures. That run ended in SIGNOFF FAIL on riegroundsram only
+because signoff took held_q_mv, about 1 mV against its 100 mV bound, for a figure in the wrong unit and left the row
+unmeasured; the access bench now names it in `as_printed`. Corners are
 tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). signoff's own
 table of the run words every row "on the schematic", because the blocks that are not drawn stay schematics; its
 notes name them, and the slice and footer are not among them.
@@ -65,7 +69,7 @@ notes name them, and the slice and footer are not among them.
 | bist rows (7) | | none | | pending: no controller yet |
 | read_split (project) | at least 100 mV | 188.4 mV worst (fs); tt 284.5, ss 236.3, ff 269.3, sf 312.0 | access, all five | met |
 | sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff); tt 0.160, ss 0.297, sf 0.240, fs 0.155 | access, all five | met |
-| held_output (project) | at most 100 mV | 1.28 mV worst (ff); tt 0.90, ss 0.55, sf 0.72, fs 0.70 (work tree, below) | access, all five | met |
+| held_output (project) | at most 100 mV | 1.28 mV worst (ff); tt 0.90, ss 0.55, sf 0.72, fs 0.70 (run of 35d10a8) | access, all five | met |
 | write_footer_release (project) | at least 100 mV | 116.1 mV worst (ss), 342.4 mV at ff | write, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
 | powerup (project) | 0 bits | 0 at tt, ss and ff | powerup, tt, ss, ff | met |
@@ -125,11 +129,9 @@ and fs-hot crossings (doc/crossings.rst); the access bench above includes that c
 Q is preset to the data of row 14, so the first read fetches what Q already holds and the output latch opens on a
 decision that changes nothing. The bench prints the largest move of any Q bit during that read (held_q_mv, row
 held_output); an output latch opened on an undecided sense amplifier would pull up both of its sides and glitch Q.
-The second read toggles Q and gives the access time as before. These runs were made in the work tree on top of
-commit c003b67 (`signoff sim signoff/riegroundsram.toml access --corner C --samples 0`, extracted slice), at tt, ss
-and fs with .ic presets and at ff and sf with the preset switches that replaced them (doc/failures.rst, Presets
-that cost 90 s); at tt both gave the same figures, and every corner gave the table's t_access_ns, split_mv and
-sense_to_dlat_ns to its last digit.
+The second read toggles Q and gives the access time as before. The figures below are from the clean-clone run of
+commit 35d10a8 (extracted slice), which gave the table's t_access_ns, split_mv and sense_to_dlat_ns at every corner
+to the last digit.
 
 | Corner | held_q_mv, Q held low | held_q_mv, Q held high |
 | --- | --- | --- |
@@ -172,35 +174,35 @@ would need is in doc/failures.rst (The active current of the first cut).
 ## CPU and memory
 
 CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
-(peak_mem_mb), both printed by each bench. The table is the clean-clone `.ci/run` of commit c003b67 (exit 0,
-SIGNOFF OPEN on all three configurations, 49.6 minutes of wall time on 8 cores with at most six runs at once and
-nothing else running), whose benches are those of the results above.
+(peak_mem_mb), both printed by each bench. The first figures are from the clean-clone `.ci/run` of commit c003b67
+(49.6 minutes of wall time on 8 cores, at most six runs at once), the second from that of commit 35d10a8 (60.4
+minutes, at most four at once), both with nothing else running.
 
-| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory |
-| --- | --- | --- | --- | --- |
-| riegroundsram macro | 7 | 1,396 to 1,508 | 168.7 | 2,401 MB |
-| riegroundsram write | 205 | 16.8 to 30.3 | 71.3 | 350 MB |
-| riegroundsram access | 5 | 218 to 292 | 20.8 | 1,461 MB |
-| riegroundsram powerup | 3 | 130 to 160 | 7.1 | 2,399 MB |
-| riegroundsram snm | 80 | 3.6 to 6.1 | 6.0 | 106 MB |
-| riegroundsram sense | 40 | 1.5 to 1.6 | 1.1 | 45 MB |
-| rgs_column slice_write | 5 | 24.3 to 26.0 | 2.1 | 373 MB |
-| rgs_column planted circuit fault (slice_write) | 5 | 19.1 to 23.4 | 1.8 | 373 MB |
-| rgs_footer footer_wake | 5 | 14.8 to 15.7 | 1.3 | 571 MB |
-| all | 355 | | 280.2 | |
+| Configuration and bench | Runs | CPU s a run, c003b67 | CPU minutes, c003b67 | CPU s a run, 35d10a8 | CPU minutes, 35d10a8 | Peak memory |
+| --- | --- | --- | --- | --- | --- | --- |
+| riegroundsram macro | 7 | 1,396 to 1,508 | 168.7 | 1,169 to 1,345 | 142.7 | 2,401 MB |
+| riegroundsram write | 205 | 16.8 to 30.3 | 71.3 | 13.1 to 19.6 | 57.2 | 350 MB |
+| riegroundsram access | 5 | 218 to 292 | 20.8 | 164 to 191 | 14.5 | 1,461 MB |
+| riegroundsram powerup | 3 | 130 to 160 | 7.1 | 124 to 138 | 6.5 | 2,400 MB |
+| riegroundsram snm | 80 | 3.6 to 6.1 | 6.0 | 3.5 to 6.0 | 5.9 | 106 MB |
+| riegroundsram sense | 40 | 1.5 to 1.6 | 1.1 | 1.6 to 1.9 | 1.1 | 45 MB |
+| rgs_column slice_write | 5 | 24.3 to 26.0 | 2.1 | 20.1 to 25.6 | 1.9 | 373 MB |
+| rgs_column planted circuit fault (slice_write) | 5 | 19.1 to 23.4 | 1.8 | 19.6 to 21.9 | 1.8 | 373 MB |
+| rgs_footer footer_wake | 5 | 14.8 to 15.7 | 1.3 | 13.6 to 15.7 | 1.2 | 571 MB |
+| all | 355 | | 280.2 | | 232.8 | |
 
-DRC, LVS and extraction take seconds and print no cpu_s. The sum of 280.2 CPU minutes would take about 140 minutes
-on two cores, above CI's 120, and the budget of 120 CPU minutes stands in the pending list.
+DRC, LVS and extraction take seconds and print no cpu_s. The sum of 232.8 CPU minutes would take about 116 minutes
+on two cores, just inside CI's 120, and the budget of 120 CPU minutes stands in the pending list.
 
-Since that run, the macro and access benches preset their latches through switches that open 1 ps into the
-transient instead of .ic, which saves the operating point's 90 CPU s in each whole-macro run and about 40 s in each
-access run with the same figures, and the Makefile runs at most four benches at once, because the tt macro run took
-1,423 CPU s among six runs against 1,104 s beside one other. A whole-macro run still costs about 1,000 CPU s with
-few runs beside it, about 12 CPU s for each of its 82 accesses, and seven of them are about 117 CPU minutes, so the
-budget cannot be met with the rows' sequences on this simulator. doc/failures.rst gives the levers used, what each
-saved, and the simulator settings that were measured and not taken (The cost of CI, An operating point that cost
-200 s, The second sleep, the sleep current and the cost a cycle, and Presets that cost 90 s, and the settings that
-were tried).
+Between the two runs, the macro and access benches came to preset their latches through switches that open 1 ps
+into the transient instead of .ic, which saves the operating point's 90 CPU s in each whole-macro run and about
+40 s in each access run with the same figures, and the Makefile came to run at most four benches at once, because
+the tt macro run took 1,423 CPU s among six runs against 1,104 s beside one other. A whole-macro run still costs
+about 1,000 CPU s with few runs beside it, about 12 CPU s for each of its 82 accesses, and the seven that the rows
+need are about 117 CPU minutes, so the budget cannot be met with the rows' sequences on this simulator.
+doc/failures.rst gives the levers used, what each saved, and the simulator settings that were measured and not
+taken (The cost of CI, An operating point that cost 200 s, The second sleep, the sleep current and the cost a
+cycle, and Presets that cost 90 s, and the settings that were tried).
 
 ## Observations
 
