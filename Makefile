@@ -5,10 +5,13 @@ CELLS := rgs_clkbuf rgs_bitcell rgs_footer rgs_rowdec rgs_predec rgs_precharge \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := rgs_column rgs_footer
 GDS := $(LAYOUTS:%=build/layout/%.gds)
+VLNGGEN := $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+COSIM := build/cosim/rgs_bist_cosim.so
+CONTROLLER := build/bist_flow/flow/rgs_bist.spice
 
-.PHONY: all netlists layouts merged test signoff check macro clean
+.PHONY: all netlists layouts merged cosim controller test signoff check macro sweep model-access clean
 
-all: netlists layouts
+all: netlists layouts cosim controller
 
 netlists: $(NETLISTS)
 
@@ -38,6 +41,28 @@ build/merged/%.spice: build/layout/%.gds signoff/%.toml tools/merge_extracted.py
 	signoff extract build/merged/config/$*.toml $*
 	python3 tools/merge_extracted.py build/extracted/$*.spice $@
 
+# the controller verilated for d_cosim, which every deck that places rgs_macro loads; vlnggen names its library
+# after the first .v argument, so for .sv sources it writes .so where it runs, and ngspice exits 0 when verilator
+# fails, hence the test
+cosim: $(COSIM)
+
+$(COSIM): rtl/rgs_bist_cosim.sv rtl/rgs_bist.sv
+	rm -rf build/cosim/vlnggen && mkdir -p build/cosim/vlnggen
+	cd build/cosim/vlnggen && ngspice $(VLNGGEN) -- $(CURDIR)/rtl/rgs_bist_cosim.sv $(CURDIR)/rtl/rgs_bist.sv \
+	  --top-module rgs_bist_cosim < /dev/null > ../vlnggen.log 2>&1
+	@test -s build/cosim/vlnggen/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/vlnggen/.so $@
+
+# the controller through the kit's stock flow, routed and written as a SPICE subcircuit of kit cells, whose
+# current the macro bench adds
+controller: $(CONTROLLER)
+
+$(CONTROLLER): rtl/rgs_bist.sv flow/config.mk flow/constraint.sdc flow/slack.tcl flow/netlist.tcl rgs/bist_flow.py \
+               tools/verilog_to_spice.py
+	@mkdir -p build/bist_flow
+	python3 -m rgs.bist_flow > build/bist_flow/flow.log 2>&1 || { tail -20 build/bist_flow/flow.log; exit 1; }
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+
 test: netlists
 	python3 -m pytest -q tests
 
@@ -45,15 +70,23 @@ test: netlists
 # took 29% more CPU time among six runs at once than beside one other
 JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-signoff: netlists layouts merged
+signoff: netlists layouts merged cosim controller
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run -j $(JOBS) $$config"; signoff run -j $(JOBS) $$config; done
 
 check: test signoff
 
 # the main job: the whole macro at the typical corner
-macro: netlists layouts merged
+macro: netlists layouts merged cosim controller
 	signoff sim signoff/riegroundsram.toml macro --corner tt --samples 0
+
+# the long mismatch sweep on the model at the typical corner, 100,000 samples a point, seed 1
+sweep: netlists merged
+	python3 -m rgs.sweep --corner tt --out build/sweep
+
+# the model's read access over supply and temperature at typical process
+model-access: netlists merged
+	python3 -m rgs.model access-table --out build/model_access.csv
 
 clean:
 	rm -rf build

@@ -107,6 +107,8 @@ xqload15 q15 vdd rgs_q_load
 .csparam half_supply = {vdd/2}
 
 .control
+* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points
+set xtrtol=7
 tran 2.0n 1069.5000n 0 2.0n
 
 * reads

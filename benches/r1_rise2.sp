@@ -381,6 +381,8 @@ xqload15 q15 vdd rgs_q_load
 .csparam half_supply = {vdd/2}
 
 .control
+* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points
+set xtrtol=7
 tran 0.1n 99.5000n 0 0.1n
 
 * reads

@@ -236,6 +236,9 @@ let t_write_all_ns = t2_ns
 let t_write_ns = t_write_one_ns gt t_write_all_ns ? t_write_one_ns : t_write_all_ns
 meas tran vg_far_all max v(vg15) from=17.20n to=21.10n
 let vg_far_all_mv = vg_far_all * 1000
+let late = wl_rise2 + 0.4n
+meas tran vg_far_late find v(vg15) at=$&late
+let vg_far_late_mv = vg_far_late * 1000
 let flipped_bits = 0
 let wrong0 = 0
 meas tran q0_0 find v(xcell0.q) at=5.10n
@@ -339,7 +342,7 @@ let wrong2 = wrong2 + (q2_14 gt half_supply)
 meas tran q2_15 find v(xfar.x15.q) at=21.10n
 let wrong2 = wrong2 + (q2_15 gt half_supply)
 let flipped_bits = flipped_bits + wrong2
-print t0_ns t1_ns t2_ns t_write_one_ns t_write_all_ns t_write_ns vg_far_all_mv
+print t0_ns t1_ns t2_ns t_write_one_ns t_write_all_ns t_write_ns vg_far_all_mv vg_far_late_mv
 print wrong0 wrong1 wrong2 flipped_bits
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc

@@ -46,7 +46,12 @@ Findings on the plan
        test inputs selected after wake.
      - serious
      - TM is latched with SLEEP on the free-running CLK and overrides SLEEP in the gate and the footers.
-     - Open: the march controller is not built, so no run enters test mode.
+     - The co-simulation variant with SLEEP high from the settled sleep state (`python3 tools/gen_bist_cosim.py
+       --sleep DIR`, then `signoff sim DIR/DIR.toml bist_cosim_sleep --corner tt --samples 0`, work tree, extracted slice
+       and footer): TM rose 1.0 ns before a CLK rise with SLEEP high, March C- ran on the transistor macro and BIST_DONE
+       and BIST_PASS were both high before TM fell. TM then fell 1.0 ns before a rise with SLEEP still high, the macro
+       slept three cycles, SLEEP fell 1.0 ns before a rise, and a write of 0xFFFF to word 3 through the pins followed by
+       its read gave 0 wrong bits against Q's 0x0000 from the March, with both flags low. 1,502 CPU s.
    * - R3
      - One bit flipping against fifteen held cells gets almost no footer assist, because the held cells ground VG
        through pull-down, access device and write driver. A TM screen made of all-bit writes then passes cells
@@ -55,7 +60,11 @@ Findings on the plan
      - The TM footer window returns by wordline 50%, and write_time is the worse of one bit flipping against
        fifteen held and all sixteen flipping.
      - The write bench prints both patterns (t_write_one_ns, t_write_all_ns) and the far VG during the all-bit
-       write. The cocotb screen of an assist-only cell is open with the controller.
+       write. The cocotb bench (bist_model) models a cell whose writes succeed in the field window and fail under TM,
+       from the model's own write limits at each corner (rgs.model.assist_only_shift_mv: 391.5, 454.1, 267.6, 393.6 and
+       308.3 mV on both access devices at tt, ss, ff, sf and fs), shows a one-bit field write of it succeeding with TM
+       low, and the controller flags it at every corner (failures 0, `signoff sim` of a copy of the configuration, bench
+       bist_model, work tree). The transistor run of such a cell is S3.
    * - R4
      - A configuration of kind models runs no DRC, LVS or extraction, so the drawn slice and footer are never
        checked.
@@ -75,7 +84,12 @@ Findings on the plan
      - serious
      - The controller is reset and clock-gated while the latched TM is low, and its current is added from a
        short simulation of its routed netlist.
-     - Open with the controller.
+     - The macro bench's command adds the controller's current from a short run of its routed netlist on kit
+       cells (build/bist_flow/flow/rgs_bist.spice, typed out from the flow's netlist by tools/verilog_to_spice.py) at the
+       same corner, with TM low and CLK running, Q toggling as in the active window and static for sleep, and prints it
+       apart (i_bist_active_ua, i_bist_sleep_ua). Work-tree runs: 2.66 uA at tt and 3.52 uA at ff, so the sleep current
+       at ff meets 5 uA (about 3.8 uA) but not the 2 uA stretch, and the controller is seven times its 0.5 uA budget
+       (Design failures, The controller's share of the sleep current).
    * - R7
      - The VG rail adds 17 to 28 mV at the far cell on top of the footer while a row reads.
      - serious
@@ -147,13 +161,20 @@ Findings on the plan
      - Controller outputs change one clock-to-output delay after the macro samples them on the same edge.
      - minor
      - The controller runs on the falling edge of CLK.
-     - Open with the controller.
+     - bist_cosim passes at tt and ss (`signoff sim` of a copy of signoff/riegroundsram.toml, bench bist_cosim, `--corner tt,ss --samples 0`, work tree, extracted slice and footer: done 1 and pass 1 at both, BIST_DONE at 1640.3 ns and
+       1640.4 ns, 1,517 and 1,568 CPU s). bist_flow constrains TA, TD and TWE 1.0 ns ahead of and 0.3 ns after the CLK rise
+       and Q from 1.0 to 4.0 ns after it, and gave 0 routing violations, setup slack 0.000 ns (the TM latch borrows; the
+       next paths at the slow Liberty are the registered Q reduction with 0.17 ns and TWE with 0.41 ns) and hold slack 0.18 ns at the fast Liberty (`make
+       controller`, work tree).
    * - m4
      - With TM high from power-up the controller is never reset.
      - minor
      - TM must be low for two rising edges after power-up, the controller has an idle default, and its flags are
        forced low while TM is low.
-     - Open with the controller. Until then the flags are tied low by kit tie cells.
+     - bist_reset: Icarus from an unknown state with TM high and with TM low at power-up, TM held low for two
+       rising edges, then entry and exit: 0 unknown outputs and 0 raised flags over 3,520 checks (`signoff sim` of a copy
+       of the configuration, bench bist_reset, work tree). Removing the address register's reset in a scratch copy gave
+       2 unknown outputs.
    * - m5
      - The first current budget left out the footer gate and the full bitline swing.
      - minor
@@ -199,7 +220,8 @@ Second reading of the plan
      - serious
      - The controller's clock enable must pass a second latch, open while CLK is high, and its reset must release at
        least half a cycle before its first edge. The rule is part of the controller's entry in the pending list.
-     - Open with the controller: bist_cosim must start with TM low and raise it 1.0 ns before CLK.
+     - bist_cosim starts with TM low for two rising edges and raises it 1.0 ns before the third: the
+       controller's first edge follows the reset's release by 5 ns, and March C- passes at tt and ss (`signoff sim` of a copy of signoff/riegroundsram.toml, bench bist_cosim, `--corner tt,ss --samples 0`, work tree, extracted slice and footer).
    * - S2
      - A wiring slip that leaves every footer on passes every row of the specification, since sleep current at ff
        stays near 0.2 uA and retention only gets easier. A clamp that settles at 0.1 V also passes.
@@ -207,15 +229,28 @@ Second reading of the plan
      - Three rows of the project's own: write_footer_release (VG at the far cell rises at least 100 mV while all
        sixteen bits flip with the normal window), and sleep_vg_low and sleep_vg_high (every settled sleep VG within
        250 to 550 mV at ff).
-     - The write and macro benches. The bound under TM waits for the controller's test mode.
+     - The write and macro benches. write_footer_release alone turned out not to catch a footer left on (row W1
+       below), so the write bench also prints VG at the far cell 0.4 ns after the wordline reaches half supply,
+       held by the project row write_footer_hold (at least 50 mV with the normal window). Under TM the bench
+       write_tm writes the whole row three times in both directions and the project rows tm_write (0 wrong bits)
+       and tm_footer_on (VG there at most 40 mV) hold the short window. Work-tree runs of the generated decks
+       (`signoff sim` of a copy of signoff/riegroundsram.toml with the bench added, `--samples 0`, extracted
+       slice and footer): VG 0.4 ns after the wordline is 191, 95, 314, 171 and 122 mV with the normal window and
+       0.5, 9.4, 0.6, 3.9 and 0.8 mV under TM at tt, ss, ff, sf and fs.
    * - S3
      - Under TM the footer is back on by wordline 50%, so a TM write is about as hard as a one-bit field write, and a
        cell that only just flips passes both.
      - serious
      - Under TM the write wordline also ends earlier, 1.38 ns against 1.62 ns after the CLK edge at tt in a scratch
        deck of the timing chain.
-     - Open: the short transistor run with a weakened cell that passes one-bit field writes and must fail the TM
-       write needs the controller's test mode.
+     - Run on the schematic at tt (`python3 tools/gen_screen_bench.py build/try/screenN N`, then `signoff sim
+       build/try/screenN/screenN.toml screen_field` and `screen_tm` with `--corner tt --samples 0 --schematic`):
+       both access devices of the written far cell are shifted by N mV with alter. At 380 mV the one-bit field
+       writes complete (0.83 and 0.85 ns from the wordline at half supply, 0 wrong bits), and the same cell never
+       flips in any of the three TM writes (a wrong bit after the first and the third, the second writing the value
+       it still held). At 370 mV both pass (field 0.63 ns, TM 0.66 ns), and at 388 mV and above the
+       field write fails too. The TM window therefore flags a cell whose write margin is too thin for the window
+       yet still passes the hardest field write. The other corners were not run.
    * - S4
      - No input hold time is stated or exercised, and the registers sample on a gated clock that lags the pin.
      - serious
@@ -492,3 +527,107 @@ after 1 us is below its 10 us value and below its DC level at every corner. The 
 the state that the first 16 reads show retained. The clock running in the first sleep leaves footers and
 wordlines off, and the bench holds WE low with D at the inverse of word 0's preset there, so a write slipping
 through in sleep would show in the first read.
+
+Review of the controller plan
+-----------------------------
+
+The March C- controller and its place in rgs_macro change the architecture, so the plan of the controller (March
+C- controller: algorithm, pins, clocking and reset, sequence after entry, power-up, SLEEP, timing constraints) was
+given with the specification and the architecture to a reviewer who had no part in it, before the RTL was written.
+The reviewer worked TM entry and exit on either phase of CLK, SLEEP with TM, power-up, the last element, and the
+setup and hold at both ends through it on paper, with no simulation. The plan was changed for T1, T2, T3 and T5
+before the RTL was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The reset was the first latch's output, which follows TM while CLK is low. TM falling 0.5 ns after a rise and
+       rising again at 5.3 ns meets setup and hold at every rise, so the macro stays in test mode, but the reset
+       asserts at about 5.1 ns and releases at about 5.4 ns, right on the controller's edge at 5 ns. The
+       registers then take arbitrary values, and a fail register cleared in the middle of a run lets the run end
+       with the pass flag set.
+     - serious
+     - The reset is taken from the second latch (TMH, open while CLK is high), which also enables the clock gate.
+       It changes only just after a rise, 5 ns from any controller edge, and lasts at least a cycle.
+     - rtl/rgs_bist.sv as built. bist_reset (0 unknown outputs, 0 raised flags) and bist_cosim at tt and ss
+       (pass). The flow's timing covers the reset through the second latch.
+   * - T2
+     - Q may arrive at 4.0 ns and was sampled at the 5.0 ns fall through the AND with TML, sixteen XNORs, a 16-input
+       reduction, the sticky OR and the register's setup, about six cell stages, estimated at 1.5 to 2.5 ns at the
+       slow library corner with the derate.
+     - serious
+     - The gated Q is reduced to two bits (all high, all low), which are registered at the fall and compared one
+       cycle later, so only the AND and the reductions lie in the path from Q.
+     - rtl/rgs_bist.sv as built (99 cells after synthesis against 120). bist_flow with Q arriving at 4.0 ns:
+       0.17 ns of setup slack on the registered reduction (held_low) at the slow Liberty with the 5% derate (report_checks on the routed result of `make controller`, work tree).
+   * - T3
+     - With BIST_PASS loaded from the fail register at the edge that compares the last read, a miscompare of the
+       last read of M5 (word 15, written about 47 cycles earlier, the longest gap of the run) sets the fail
+       register at the same edge as the pass flag rises, and the run reports a pass. The reads of word 0 in the
+       done state were not said to be compared or not.
+     - serious
+     - BIST_PASS is loaded from the fail register's next value, and the compare is off once BIST_DONE is high, so
+       both flags hold until TM falls.
+     - bist_model's retention case, a cell of word 15 that loses a stored 0 after 40 cycles, which only the
+       last read of M5 sees, is flagged at every corner. A scratch copy that loaded BIST_PASS from the current fail value
+       gave failures 5, all of them that case.
+   * - T4
+     - M0 writes 0 over whatever the words held before TM, so a word holding a single 1 flips one bit under the
+       short window, which is harder than the hardest field write (one bit flipping with the normal window). A cell
+       between those margins fails the screen although it works in the field.
+     - minor
+     - None in this cut. The case loses yield and lets no weak cell escape; the fix (a controller output that
+       selects the short window only from M1 on) adds a pin to rgs_timing.
+     - Not covered.
+   * - T5
+     - The plan gave 160 cycles after entry, leaving out the uncompared first read and the compare after the last
+       read. A tester that strobes the flags 160 cycles after TM rises reads BIST_DONE low.
+     - minor
+     - The plan gives the edge at which the flags rise (the 162nd controller edge after the reset is released,
+       1615 ns after TM rises 1.0 ns before a CLK rise), and benches wait for BIST_DONE with a limit of 165 cycles.
+     - bist_model checks that the flags rise at the 162nd controller edge for every case; bist_cosim waits
+       165 cycles and saw BIST_DONE at 1640.3 ns at tt, 1615 ns after the CLK rise that followed TM.
+   * - T6
+     - The co-simulation runs the whole transistor macro for about 164 cycles at two corners, roughly 30 CPU minutes
+       each on the faster machines, which pushes the whole of CI further past its CPU budget.
+     - serious for CI
+     - None on the row: the rows ask for the whole of March C- on the transistor macro, so the sequence is not cut
+       to fewer words. The cost stands in the README's CPU table and the pending list's CPU budget row.
+     - The README's CPU table.
+
+Sequences that held on paper: TM rising 1.0 ns before a rise or while CLK is high, TM falling on either phase in
+the middle of a run or after BIST_DONE (no write reaches a wrong word), SLEEP high with TM entry and TM falling in
+sleep, power-up from TM low and from TM high followed by two low rising edges, and the setup and hold of TA, TD and
+TWE (about 5.5 to 7 ns of arrival against 9.0 ns, at least 4.7 ns of hold). The TM path through the mode latch and
+the 21 input selects within the 1.0 ns setup at ss, and the hold of the clock gate's enable at the fall shared with
+the first latch, were left to bist_cosim at ss and to the flow's timing.
+
+Found while building the test mode
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - write_footer_release, the largest VG at the far cell over the all-bit write, cannot tell a footer that
+       never switches off. The flip itself lifts VG for about 0.1 ns through the footer and rail: under TM, with
+       the footer back on before the wordline rises, the far VG still peaked at 186 mV at tt and 192 mV at ss,
+       against 195 mV and 117 mV with the normal window.
+     - serious
+     - The footer's state is read 0.4 ns after the wordline reaches half supply, when the spike has gone: at least
+       50 mV with the normal window (row write_footer_hold) and at most 40 mV under TM (row tm_footer_on).
+       write_footer_release stays as it was.
+     - The write and write_tm benches at every corner (row S2).

@@ -394,3 +394,67 @@ bound as printed in the wrong unit and leaves the row unmeasured. The `signoff s
 so in a line that the work-tree check, which read only the printed figures, did not look at. The access bench now
 lists held_q_mv in `as_printed`, which tells signoff that the unit is right, and
 `signoff sim signoff/riegroundsram.toml access --corner ff --samples 0` then measured the row.
+
+A footer release figure that a footer left on also passes
+---------------------------------------------------------
+
+The first deck of the write bench under TM, with the footer back on before the wordline rose, printed 186 mV at
+tt for the largest far VG of the whole-row write, against 195 mV with the normal window. The flip's own crowbar
+current lifts VG through the footer and rail for about 0.1 ns, so write_footer_release, which takes the largest
+VG, passes with a footer that never switches off. VG read 0.4 ns after the wordline reaches half supply tells the
+two apart at every corner (at least 71 mV with the footer off, at most 9.4 mV with it on), so both write benches
+print it and two project rows hold it (design review, W1). Runs: `signoff sim` of copies of the configuration with
+benches/write.sp and benches/write_tm.sp, `--samples 0`, at each corner, work tree.
+
+A controller that Verilator never reset
+---------------------------------------
+
+In the first co-simulation of March C- on the transistor macro the flags rose at 1630 ns, one cycle early, and
+TWE sat high with TA at 0 while TM was low. Verilator starts every register at zero, and the controller's reset
+acts on the falling edge of TMH, which never comes when TMH also starts at zero; Icarus starts TMH unknown and did
+not show it. The idle default, which was element 7, is now all zeros, so a register file that powers up cleared is
+already in reset. Run: `signoff sim` of a copy of the configuration, bench bist_cosim, `--corner tt --samples 0`,
+work tree (before and after the change).
+
+A clock tree on the free-running clock
+--------------------------------------
+
+The stock flow's first configuration built its clock tree on CLK itself, with nine buffers and five delay buffers
+ahead of the TM latches, and buffered every port. With TM low that drew 71.8 uA at tt, 6.8 uA more with Q
+toggling, and the delay buffers moved the TM latch's closing edge 1.2 ns past the CLK pin, against TM's hold of
+0.3 ns (-0.64 ns of hold slack). The tree is now built on the gated clock alone, with clkbuf_2 and no dummy loads,
+and no port is buffered: 2.66 uA at tt and 3.52 uA at ff, hold slack 0.18 ns at the fast Liberty. Run: the
+controller's current deck (python3 -m rgs.bist_current) at tt and ff on each routed netlist, work tree.
+
+A Q gate that synthesis folded away
+-----------------------------------
+
+Q ANDed with TML as an expression, even kept, was restructured by abc so that the reduction of all sixteen bits
+took Q directly and would toggle with every read in normal operation. The sixteen AND gates are instantiated as
+sky130_fd_sc_hd__and2_1 cells under SYNTHESIS. Run: yosys with read_slang and abc on the typical Liberty,
+work tree, with the gates traced in its netlist.
+
+Time points doubled by the bridges
+----------------------------------
+
+With the controller's bridges and d_cosim in rgs_macro, ngspice cut trtol to 1, and the first 200 ns of the macro
+deck took 315 CPU s and 3,524 time points against 167 s and 1,730 with `set xtrtol=7`, which restores the trtol
+that the deck had before. The active current moved by 0.65% and the first Q edge by 0.02 ns. The macro, power-up,
+R1 and co-simulation decks set it. Run: the first 200 ns of the macro deck at tt, both ways, work tree.
+
+A write search on a device with no leverage
+-------------------------------------------
+
+The model's first write search shifted the pull-down of the node that is low before the write and ran to its
+-600 mV bound without a failed write. That device hardly takes part in the write, which the access device and the
+pull-up of the node being written decide. The search now shifts both access devices, the device that the screen
+runs of the design review (S3) also weaken. Run: `python3 -m rgs.model parameters tt --out DIR`, work tree.
+
+The controller's share of the sleep current
+-------------------------------------------
+
+The plan budgets 0.5 uA of the sleep current for the controller. The routed controller draws 3.52 uA at ff with
+TM low, because CLK toggles its TM latch, the clock gate's own latch and the inverter ahead of them, so the macro's
+sleep current at ff rises from 0.31 uA to about 3.8 uA. The 5 uA row is met and the 2 uA stretch row is missed. A
+gate that holds the controller's clock input low while TM is low would remove most of it, but TM may change while
+CLK is high, so such a gate must not pass a runt edge; it needs its own review and is not built.

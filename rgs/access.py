@@ -3,12 +3,13 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from rgs.model import (bitline_split_mv, model_error_pct, own_lines, read_access_ns, read_path_parameters, run_deck,
+                       signoff_kit)
 from rgs.preset import preset_switches
 from rgs.spiceout import SimulationError, require, values
 from rgs.waveform import WaveformError, crossings, read_table, sample
@@ -24,35 +25,11 @@ READ_ROWS = (ROWS - 2, ROWS - 1)
 FAR_NODES = {"clk": "v(clk)", "se": "v(xcore.se)", "bl": f"v(xcore.bl{FAR})", "blb": f"v(xcore.blb{FAR})",
              "set_b": f"v(xcore.set_b{FAR})", "rst_b": f"v(xcore.rst_b{FAR})", "dlat": "v(xcore.dlat)"}
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def run_deck(text, folder, name):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {name}; see {folder / name}.log")
-    return values(done.stdout)
+MODEL_FOLDER = "model"
 
 
 def kit_lines(environment):
     return [f".include {environment['SIGNOFF_HEADER']}", f".include {environment['SIGNOFF_NETLIST']}"]
-
-
-def own_lines(path):
-    """A project deck less its title and .end, with the project's includes made absolute."""
-    lines = Path(path).read_text().splitlines()[1:]
-    out = []
-    for line in lines:
-        if line.strip().lower() == ".end":
-            continue
-        line = line.replace("$ROOT", str(ROOT))
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match and not Path(match[1]).is_absolute():
-            line = f".include {ROOT / match[1]}"
-        out.append(line)
-    return out
 
 
 def subckt_body(text, name):
@@ -286,7 +263,16 @@ def main():
             far[data_bit] = worst_far_reads(far_reads(table, [1 - data_bit, data_bit], float(environment["SIGNOFF_VDD"])))
             held[data_bit] = held_q_excursion_mv(read_table(folder / held_table_name(data_bit)), 1 - data_bit,
                                                  float(environment["SIGNOFF_VDD"]))
-    except (SimulationError, WaveformError) as error:
+
+        # the model from its own block benches at this corner
+        model_folder = folder / MODEL_FOLDER
+        model_folder.mkdir(exist_ok=True)
+        before = cpu_seconds()
+        model = read_path_parameters(signoff_kit(environment), model_folder, environment.get("SIGNOFF_CORNER", ""))
+        model_cpu = cpu_seconds() - before
+        model_ns = read_access_ns(model)
+        error_pct = model_error_pct(model_ns, max(times.values()))
+    except (SimulationError, WaveformError, ValueError) as error:
         sys.exit(f"access: {error}")
 
     for name, value in figures.items():
@@ -303,6 +289,16 @@ def main():
     print(f"held_q_zero_mv = {held[1]:.2f}")
     print(f"held_q_one_mv = {held[0]:.2f}")
     print(f"held_q_mv = {max(held.values()):.2f}")
+    print(f"model_clk_to_wl_ns = {model.clk_to_wl_ns:.4f}")
+    print(f"model_clk_to_se_ns = {model.clk_to_se_ns:.4f}")
+    print(f"model_clk_to_dlat_ns = {model.clk_to_dlat_ns:.4f}")
+    print(f"model_bitline_ff = {model.bitline_ff:.2f}")
+    print(f"model_read_ua = {model.read_ua:.2f}")
+    print(f"model_split_mv = {bitline_split_mv(model):.1f}")
+    print(f"model_sense_offset_mv = {model.sense_offset_mv:.1f}")
+    print(f"model_access_ns = {model_ns:.4f}")
+    print(f"model_error_pct = {error_pct:.2f}")
+    print(f"model_cpu_s = {model_cpu:.2f}")
     print(f"cpu_s = {cpu_seconds():.2f}")
     print(f"peak_mem_mb = {peak_memory_mb():.0f}")
 

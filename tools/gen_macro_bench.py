@@ -170,7 +170,7 @@ def stimulus(waves, marks, rises):
 def control(marks, rises):
     """The run and its measures; they sit in .control because batch mode evaluates dot measures twice."""
     core = "xmacro.xcore"
-    out = [".control", f"tran {TSTEP}n {marks['stop']:.4f}n"]
+    out = [".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points", "set xtrtol=7", f"tran {TSTEP}n {marks['stop']:.4f}n"]
     out.append("* supply currents")
     out.append(f"meas tran i_active avg i(vvdd) from={marks['active_start']:.4f}n to={marks['active_end']:.4f}n")
     out.append(f"meas tran i_sleep avg i(vvdd) from={marks['running_start']:.4f}n to={marks['running_end']:.4f}n")

@@ -133,7 +133,8 @@ def deck():
         out.append(".save " + " ".join(f"v({node})" for node in saved[start:start + 8]))
     out.append(".csparam half_supply = {vdd/2}")
 
-    out += ["", ".control", f"tran {RAMP_STEP:.1f}n {STOP:.4f}n 0 {RAMP_STEP:.1f}n", "", "* reads", "let errors = 0"]
+    out += ["", ".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points", "set xtrtol=7", f"tran {RAMP_STEP:.1f}n {STOP:.4f}n 0 {RAMP_STEP:.1f}n", "",
+            "* reads", "let errors = 0"]
     reads = [(index, address, word) for index, (kind, address, word) in enumerate(OPERATIONS) if kind == "read"]
     for index, address, word in reads:
         strobe = FIRST_ACCESS + PERIOD * index + STROBE

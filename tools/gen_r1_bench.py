@@ -113,7 +113,7 @@ def initial_state(drawn):
 
 
 def control(reads, marks):
-    out = [".control", f"tran {STEP}n {marks['stop']:.4f}n 0 {STEP}n", "", "* reads"]
+    out = [".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points", "set xtrtol=7", f"tran {STEP}n {marks['stop']:.4f}n 0 {STEP}n", "", "* reads"]
     groups = {}
     for group, rise, address, word in reads:
         strobe = rise + macro.STROBE

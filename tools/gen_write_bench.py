@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out benches/write.sp and its precharge-overlap variant benches/write_r10.sp."""
+"""Types out benches/write.sp, its test-mode variant benches/write_tm.sp and its precharge-overlap variant
+benches/write_r10.sp."""
 
 import sys
 from pathlib import Path
@@ -16,6 +17,8 @@ WRITTEN_ROW = ROWS - 1
 HELD = 0x5555
 WRITES = [HELD & ~(1 << FAR) | (0 << FAR), HELD | (1 << FAR), ~(HELD | (1 << FAR)) & 0xFFFF]
 INITIAL = HELD | (1 << FAR)
+# under TM the broadcast TD makes every write flip the whole row, in both directions
+WRITES_TM = [~INITIAL & 0xFFFF, INITIAL, ~INITIAL & 0xFFFF]
 FIRST_RISE = 1.2
 # The cycle is 8 ns with 3 ns of clock high, which gives the 10 ns cycle's write figures at ss and fs.
 # The chain needs about 5 ns of clock low at ss: 4 ns low (8 ns at half duty) moved the second write's
@@ -26,6 +29,9 @@ CLOCK_HIGH = 3.0
 READ_BACK = 3.9
 STOP_AFTER_LAST = 4.0
 OVERLAP_PS = 150.0
+# The flip itself lifts the far VG by about 190 mV for 0.1 ns whether or not the footer is on, so the footer's
+# state is read this long after the wordline's half-supply crossing, when the flip's spike has gone.
+FOOTER_LATE_NS = 0.4
 # the override is lifted here, after the chain's own PRE_B has fallen and before the next cycle's release
 OVERRIDE_END = 4.0
 OVERRIDE_PASSES = 4
@@ -58,20 +64,24 @@ def rises():
     return [FIRST_RISE + PERIOD * index for index in range(len(WRITES))]
 
 
-def stimulus():
-    out = ["vvdd vdd 0 {vdd}", "", "* clock and write enable through 50 ohm"]
+def stimulus(writes, test_mode):
+    out = ["vvdd vdd 0 {vdd}", "", "* clock, write enable and TM through 50 ohm" if test_mode else
+           "* clock and write enable through 50 ohm"]
     clock = ["0 0"]
     for time in rises():
         clock.append(f"{time:.2f}n 0 {time + 0.1:.2f}n {{vdd}} {time + CLOCK_HIGH:.2f}n {{vdd}} "
                      f"{time + CLOCK_HIGH + 0.1:.2f}n 0")
     out.append(f"vclk clk_drive 0 pwl({' '.join(clock)})")
     out += ["rclk clk_drive clk 50", "vwe we_drive 0 {vdd}", "rwe we_drive we_r 50",
-            "vlow low_drive 0 0", "rlow low_drive low 50", ""]
+            "vlow low_drive 0 0", "rlow low_drive low 50"]
+    if test_mode:
+        out += ["vtm tm_drive 0 {vdd}", "rtm tm_drive tm 50"]
+    out.append("")
 
     out.append("* data of every slice through 50 ohm")
     for column in range(COLUMNS):
         levels, times, level = [], [], (INITIAL >> column) & 1
-        for time, word in zip(rises(), WRITES):
+        for time, word in zip(rises(), writes):
             bit = (word >> column) & 1
             if bit != level:
                 levels.append(bit)
@@ -110,9 +120,11 @@ def override():
             ".ends precharge_override"]
 
 
-def circuit(overlap):
+def circuit(overlap, test_mode=False):
     out = ["* timing chain, decoder and footer of the written row"]
-    if overlap:
+    if test_mode:
+        out.append("xtiming clk low tm we_r gclk pre_b wlen se wen wfoot dlat slp tml vdd 0 rgs_timing")
+    elif overlap:
         out.append("xtiming clk low low we_r gclk pre_b_chain wlen se wen_chain wfoot dlat slp tml vdd 0 rgs_timing")
         out.append("xoverride pre_b_chain wen_chain override_b pre_b wen vdd 0 precharge_override")
         out.append("* override source: held high until the second pass places its edges")
@@ -168,10 +180,10 @@ def circuit(overlap):
     return out
 
 
-def read_back(tag):
+def read_back(tag, writes=WRITES):
     """Measures that count the bits of the written row that end each write with other than the written word."""
     out = [f"let flipped_bits = 0"]
-    for index, (time, word) in enumerate(zip(rises(), WRITES)):
+    for index, (time, word) in enumerate(zip(rises(), writes)):
         out += wrong_bits(f"wrong{index}", [f"{tag}q{index}_{column}" for column in range(COLUMNS)],
                           [f"{cell(column)}.q" for column in range(COLUMNS)], word, f"{time + READ_BACK:.2f}n")
         out.append(f"let flipped_bits = flipped_bits + wrong{index}")
@@ -191,8 +203,33 @@ def write_control():
     out.append("let t_write_ns = t_write_one_ns gt t_write_all_ns ? t_write_one_ns : t_write_all_ns")
     out.append(f"meas tran vg_far_all max v(vg{FAR}) from={times[2]:.2f}n to={times[2] + READ_BACK:.2f}n")
     out.append("let vg_far_all_mv = vg_far_all * 1000")
+    out.append(f"let late = wl_rise2 + {FOOTER_LATE_NS}n")
+    out.append(f"meas tran vg_far_late find v(vg{FAR}) at=$&late")
+    out.append("let vg_far_late_mv = vg_far_late * 1000")
     out += read_back("")
-    out.append("print t0_ns t1_ns t2_ns t_write_one_ns t_write_all_ns t_write_ns vg_far_all_mv")
+    out.append("print t0_ns t1_ns t2_ns t_write_one_ns t_write_all_ns t_write_ns vg_far_all_mv vg_far_late_mv")
+    out.append("print wrong0 wrong1 wrong2 flipped_bits")
+    out.append("shell sh $ROOT/benches/cpu_seconds.sh")
+    out.append(".endc")
+    return out
+
+
+def test_mode_control():
+    """Three whole-row writes under TM, each with VG at the far cell once the flip's spike has gone."""
+    times = rises()
+    out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n", "let vg_far_tm = -1"]
+    for index, time in enumerate(times):
+        out.append(f"meas tran wl_rise{index} when v(wl{FAR})=half_supply rise=1 td={time:.2f}n")
+        out.append(f"meas tran flip{index} when v({cell(FAR)}.q)=v({cell(FAR)}.qb) cross=1 td={time:.2f}n")
+        out.append(f"let t{index}_ns = (flip{index} - wl_rise{index}) * 1e9")
+        out.append(f"let late{index} = wl_rise{index} + {FOOTER_LATE_NS}n")
+        out.append(f"meas tran vg_late{index} find v(vg{FAR}) at=$&late{index}")
+        out.append(f"let vg_far_tm = vg_late{index} gt vg_far_tm ? vg_late{index} : vg_far_tm")
+    out.append("let t_write_tm_ns = t0_ns gt t1_ns ? t0_ns : t1_ns")
+    out.append("let t_write_tm_ns = t2_ns gt t_write_tm_ns ? t2_ns : t_write_tm_ns")
+    out.append("let vg_far_tm_mv = vg_far_tm * 1000")
+    out += read_back("", WRITES_TM)
+    out.append("print t0_ns t1_ns t2_ns t_write_tm_ns vg_far_tm_mv")
     out.append("print wrong0 wrong1 wrong2 flipped_bits")
     out.append("shell sh $ROOT/benches/cpu_seconds.sh")
     out.append(".endc")
@@ -258,8 +295,10 @@ def overlap_control():
     return out
 
 
-def deck(overlap):
-    if overlap:
+def deck(overlap, test_mode=False):
+    if test_mode:
+        title = "riegroundsram write under TM: every bit of the row flipping with the short footer window"
+    elif overlap:
         title = ("riegroundsram write with precharge returning 150 ps after the wordline reaches half supply: "
                  "the written row must flip back")
     else:
@@ -268,13 +307,16 @@ def deck(overlap):
            ".include spice/rgs_row_wires.spice", ""]
     if overlap:
         out += override() + [""]
-    out += stimulus() + [""] + circuit(overlap) + [""]
+    out += stimulus(WRITES_TM if test_mode else WRITES, test_mode) + [""] + circuit(overlap, test_mode) + [""]
     saved = [f"v(wl{FAR})", f"v(vg{FAR})", f"v({cell(FAR)}.qb)"] + [f"v({cell(column)}.q)" for column in range(COLUMNS)]
     if overlap:
         saved.append("v(pre_b)")
     # measures live in .control, because batch mode evaluates dot measures a second time and fails their params
     out += [".save " + " ".join(saved), ".csparam half_supply = {vdd/2}", ".option klu", ""]
-    out += overlap_control() if overlap else write_control()
+    if test_mode:
+        out += test_mode_control()
+    else:
+        out += overlap_control() if overlap else write_control()
     out.append(".end")
     return "\n".join(out) + "\n"
 
@@ -283,6 +325,7 @@ def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(".")
     (root / "benches/write.sp").write_text(deck(overlap=False))
     (root / "benches/write_r10.sp").write_text(deck(overlap=True))
+    (root / "benches/write_tm.sp").write_text(deck(overlap=False, test_mode=True))
 
 
 if __name__ == "__main__":

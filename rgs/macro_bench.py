@@ -1,0 +1,88 @@
+"""The whole-macro bench with the controller's share of the supply current added."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from rgs.access import cpu_seconds, kit_lines, peak_memory_mb
+from rgs.bist_current import controller_current_ua
+from rgs.model import own_lines, run_deck
+from rgs.macro_post import count, q_settle_ns, read_expectations
+from rgs.spiceout import SimulationError, require
+from rgs.waveform import WaveformError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = "benches/macro.sp"
+READS = "benches/macro_reads.csv"
+# the routed controller as the Makefile builds it from the flow
+CONTROLLER = ROOT / "build/bist_flow/flow/rgs_bist.spice"
+# figures of the deck that the rows and the datasheet read; the currents come back with the controller added
+PRINTED = ["i_active_ua", "i_sleep_ua", "i_sleep_entry_ua", "vg_sleep_min_mv", "vg_sleep_max_mv", "vg_write_mv",
+           "time_points"]
+
+
+def expand_root(lines):
+    """Included files that name $ROOT (the co-simulated controller's library) are inlined with the path filled in."""
+    out = []
+    for line in lines:
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match and "$ROOT" in Path(match[1]).read_text():
+            out += Path(match[1]).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        else:
+            out.append(line)
+    return out
+
+
+def with_controller(found, controller):
+    """The macro's own currents, the controller's, and their sums as the macro's pins see them."""
+    active, sleep = controller["active"], controller["sleep"]
+    return {
+        "i_active_core_ua": found["i_active_ua"],
+        "i_sleep_core_ua": found["i_sleep_ua"],
+        "i_bist_active_ua": active,
+        "i_bist_sleep_ua": sleep,
+        "i_active_ua": found["i_active_ua"] + active,
+        "i_sleep_ua": found["i_sleep_ua"] + sleep,
+    }
+
+
+def main():
+    environment = os.environ
+    try:
+        folder = Path(environment["SIGNOFF_DIR"])
+        vdd = float(environment["SIGNOFF_VDD"])
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            environment[name]
+    except (KeyError, ValueError) as error:
+        sys.exit(f"macro_bench: needs SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER and SIGNOFF_NETLIST ({error})")
+
+    try:
+        title = Path(DECK).read_text().splitlines()[0]
+        deck = "\n".join([title] + kit_lines(environment) + expand_root(own_lines(DECK)) + [".end", ""])
+        found = run_deck(deck, folder, "macro", timeout=3600)
+        require(found, PRINTED)
+        figures = {name: found[name] for name in PRINTED}
+        for row in range(16):
+            for name in (f"vg{row}_dc_mv", f"vg{row}_first_wake_mv", f"vg{row}_wake_mv"):
+                figures[name] = require(found, [name])[0]
+
+        table = read_table(folder / "macro_q.txt")
+        reads = read_expectations(READS)
+        figures |= count(table, reads, vdd)
+        figures["q_settle_ns"] = round(q_settle_ns(table, reads, vdd), 4)
+
+        if not CONTROLLER.is_file():
+            raise SimulationError(f"no routed controller at {CONTROLLER}; make builds it")
+        figures |= with_controller(found, controller_current_ua(environment, CONTROLLER, folder / "controller"))
+    except (SimulationError, WaveformError, OSError) as error:
+        sys.exit(f"macro_bench: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,3 @@
+module rgs_bist_reset_tb;
+  logic clk
+endmodule

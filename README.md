@@ -7,17 +7,20 @@ footer (nfet_01v8) connects to VSS. While a row is written, the timing chain swi
 pull-downs stop fighting the write drivers. In sleep every footer is off, and a diode-connected nfet clamp lets each
 VG settle near 0.4 V, which cuts the array's leakage while the data is kept.
 
-This is the second cut. Every block is built from kit devices and simulated as transistors. The column slice and
-the row footer with its driver are drawn (layout/, Magic scripts run by the Makefile), pass DRC and LVS in their own
-configurations, and every bench of the macro simulates their extracted netlists, with parallel fingers merged
-(tools/merge_extracted.py); the other blocks are simulated from their schematics. The March C- controller and the
-Python model are not built yet. Everything that is not met or not built stands in
-[signoff/pending](signoff/pending).
+Every block is built from kit devices and simulated as transistors. The column slice and the row footer with its
+driver are drawn (layout/, Magic scripts run by the Makefile), pass DRC and LVS in their own configurations, and
+every bench of the macro simulates their extracted netlists, with parallel fingers merged
+(tools/merge_extracted.py); the other blocks are simulated from their schematics. The March C- controller
+(rtl/rgs_bist.sv) is synthesisable SystemVerilog taken through the kit's stock OpenROAD flow, placed in rgs_macro
+through ngspice's d_cosim with Verilator for transistor runs, and run in Icarus around a Python word model of the
+macro. The Python model (rgs/model.py) gives access time, write time and bit-failure probability from block
+benches run at the same corner. The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Everything that is not
+met or not built stands in [signoff/pending](signoff/pending).
 
 ## Block diagram
 
 ```
- CLK  SLEEP  TM           A[3:0]  WE  D[15:0]          (TA TD TWE from the controller, tied low for now)
+ CLK  SLEEP  TM           A[3:0]  WE  D[15:0]          (TA TD TWE from rgs_bist while TM is latched high)
   |     |    |               |    |     |
   v     v    v               v    v     v
  +----------------------+   +------------------------------+
@@ -249,7 +252,7 @@ from their scripts, prints the pending list and then runs `make check`.
 | SLEEP | input | high puts the macro in retention |
 | TM | input | high hands the macro to the March C- controller and overrides SLEEP |
 | Q[15:0] | output | read data, held from the last read through writes and sleep |
-| BIST_DONE, BIST_PASS | output | controller flags, tied low until the controller is placed |
+| BIST_DONE, BIST_PASS | output | controller flags, low while TM is low |
 
 Inputs must be stable from 1.0 ns before the rising edge of CLK (setup) to 0.3 ns after it (hold). The macro bench
 drives every input through 50 ohm with 100 ps edges and flips A, D and WE to their complements 0.3 ns after each
@@ -261,17 +264,26 @@ power-up.
 
 | Bench | What it runs | Rows |
 | --- | --- | --- |
-| macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
-| access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14, whose data Q already holds, then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench | read_access, read_access_stretch, read_split, sense_to_latch, held_output |
-| write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release |
+| macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads; then the routed controller alone with TM low, whose current the command adds (python3 -m rgs.macro_bench) | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
+| access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14, whose data Q already holds, then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench, and the model's read-path benches at the same corner | read_access, read_access_stretch, model_access, read_split, sense_to_latch, held_output |
+| write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release, write_footer_hold |
+| write_tm | the same row written three times whole under TM, in both directions, with the short footer window | tm_write, tm_footer_on |
 | powerup | the whole macro from VDD ramped from zero in 1 us with TM low and nothing set, then CLK, two writes and three reads of complementary words | powerup |
+| bist_cosim | the whole transistor macro with the controller in Verilator through d_cosim, from TM low, TM raised 1.0 ns before a CLK rise, to BIST_DONE, at tt and ss | bist_transistor_pass, bist_transistor_done |
+| bist_model | cocotb with Icarus on rtl/rgs_bist.sv around the word model of the macro (rgs/macro_model.py) at every corner of rgs.model: a good memory and six modelled defects | bist_model_bench |
+| bist_reset | Icarus from an unknown state, with TM high and with TM low at power-up, then entry and exit | bist_reset, bist_reset_flags |
+| bist_flow | the kit's stock OpenROAD flow on rgs_bist for sky130hd, timed at the slow and fast Liberty with a 5% derate | bist_route_violations, bist_setup_slack, bist_hold_slack |
 | snm | butterfly of the far cell while its whole row reads through the rail and footer | read_snm |
 | sense | offset search on the sense amplifier with its bitlines and output latch | sense_offset |
 | slice_write (rgs_column) | the drawn slice's cell 15 written with its wordline from rgs_rowdec and its VG through rgs_footer, the rest of the row as leaf cells | write_time of the slice |
 | footer_wake (rgs_footer) | the drawn footer with one row of sixteen cells, from the settled sleep level, the first read after SLEEP falls | wake_read, wake_vg |
 
 Outside CI: the R1 sleep-edge runs (tools/gen_r1_bench.py), the R10 write variant (benches/write_r10.sp), the charge
-bench (tools/gen_charge_bench.py) and the corner crossings (tools/run_crossings.py).
+bench (tools/gen_charge_bench.py), the corner crossings (tools/run_crossings.py), the screen runs with a weakened
+cell (tools/gen_screen_bench.py), the co-simulation with SLEEP high and TM falling in sleep
+(`python3 tools/gen_bist_cosim.py --sleep DIR`), the sleep characteristic of one row (benches/sleep_row.sp), the
+model's long sweep (`make sweep`) and its access table (`make model-access`), and the datasheet's curves
+(tools/plot_datasheet.py).
 
 ## Repository
 
@@ -284,5 +296,7 @@ bench (tools/gen_charge_bench.py) and the corner crossings (tools/run_crossings.
 | rgs/ | the measurements that the project writes (the macro bench's read checks, the read-SNM square, the access command) and the switches that preset latches in the macro and access decks |
 | tools/ | the generators, the merge of the extracted fingers (`make merged`), the charge bench, the crossings runner and the layout plots |
 | tests/ | unit tests of the measurements and of the generated files; tests/cases holds their inputs, tests/faults the deliberate test bugs of the planted faults |
-| doc/ | the design review, the design failures, the corner crossings and the layout plots |
+| rtl/ | the March C- controller (rgs_bist.sv), its single-vector wrapper for Verilator (rgs_bist_cosim.sv), and its Icarus and cocotb benches (rtl/tb) |
+| flow/ | the stock OpenROAD flow's design configuration and constraints for rgs_bist |
+| doc/ | the datasheet, the controller's plan, the design review, the design failures, the corner crossings, the layout plots and the datasheet's curves (tools/plot_datasheet.py) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
