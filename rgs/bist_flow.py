@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from verilog_to_spice import NetlistError, convert  # noqa: E402
+
+from rgs.access import cpu_seconds, peak_memory_mb  # noqa: E402
 
 CONFIG = ROOT / "flow/config.mk"
 SLACK_SCRIPT = ROOT / "flow/slack.tcl"
@@ -122,15 +123,6 @@ def spice_netlist(folder, results, environment):
         raise FlowError(f"netlist: {error}") from None
     (folder / "rgs_bist.spice").write_text(text)
     return text.count("\nx"), dropped
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def peak_memory_mb():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
 
 
 def main():

@@ -11,8 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_macro_bench import (BITS, FIRST_RISE, MASK, PERIOD, PRESET, SETUP, TSTEP, WORDS, Waves,  # noqa: E402
-                             cell_node)
+from gen_macro_bench import (BITS, FIRST_RISE, MASK, PERIOD, PRESET, SETUP, TSTEP, Waves,  # noqa: E402
+                             preset_high_nodes)
 from rgs.preset import preset_switches  # noqa: E402
 
 CORE = "xmacro.xcore"
@@ -79,18 +79,8 @@ def stimulus(sleep=False):
     out += ["", "* q loads"]
     out += [f"xqload{bit} q{bit} vdd rgs_q_load" for bit in range(BITS)]
 
-    held = []
-    for word in range(WORDS):
-        for bit in range(BITS):
-            node = "q" if (PRESET[word] >> bit) & 1 else "qb"
-            held.append(f"{CORE}.xcolumn{bit}.{cell_node(word, node)}")
-    for bit in range(BITS):
-        node = "qs" if (PRESET[0] >> bit) & 1 else "qr"
-        held.append(f"{CORE}.xdout{bit}.{node}")
-    registers = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)] + ["we"]
-    held += [f"{CORE}.xreg_{name}.s1" for name in registers]
     out += ["", "* preset pattern in every cell, q holding word 0"]
-    out += preset_switches([(node, "vdd") for node in held])
+    out += preset_switches([(node, "vdd") for node in preset_high_nodes(CORE, PRESET[0])])
 
     out.append(".save v(vdd) v(clk) v(tm) v(bist_done) v(bist_pass) "
                + " ".join(f"v(xmacro.{name})" for name in TEST_INPUTS))
