@@ -12,8 +12,8 @@ Each row of 6T cells returns its storage inverters to ground through its own vir
 44/0.15 nfet_01v8 in 22 fingers at the end of the row, connects VG to VSS, and a VG rail strapped in met1 and met2
 runs through the sixteen column slices to it. The technique is a gated source: the timing chain switches the
 footer of the row being written off for a short window, so the pull-downs of the cells lose their ground and stop
-fighting the write drivers, and in sleep every footer is off while a diode-connected nfet clamp holds each VG near
-0.3 to 0.4 V. That source bias reverse-biases the cells' nfets and lowers the drain voltage of their off pull-ups,
+fighting the write drivers, and in sleep every footer is off while a diode-connected nfet clamp holds each VG up
+(0.23 to 0.31 V settled at tt, ss, ff and fs, 0.07 V at sf). That source bias reverse-biases the cells' nfets and lowers the drain voltage of their off pull-ups,
 so the array leaks less while every cell keeps its data, and the footers come back on within the first access
 after SLEEP falls.
 
@@ -177,14 +177,234 @@ down(r0,w1); down(r1,w0); up(r0)}, 160 operations. It is clocked on the falling 
 5 ns of setup and hold at the macro's registers, and it registers the reduced Q at the falling edge after each read
 and compares it one cycle later. TM passes a latch open while CLK is low and then a second one open while CLK is
 high, whose output resets the controller and gates its clock, so the reset changes only while CLK is high. With TM
-raised 1.0 ns before a CLK rise, BIST_DONE rises 1615 ns later (the 162nd controller edge), with BIST_PASS high
+raised 1.0 ns before a CLK rise, BIST_DONE rises 1615 ns after that rise (the 162nd controller edge), with BIST_PASS high
 only if no read miscompared. Both flags then hold until TM falls, and fall at the first CLK rise after TM is
 latched low. TM overrides SLEEP: a March C- started while SLEEP is high runs as if SLEEP were low.
 
 Results
 -------
 
-RESULTS_TABLE
+Every figure is from the clean-clone `.ci/run` of commit d8f9afb (`signoff run` of every configuration, exit 0).
+Figures are the worst over the corners and samples that each row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Source
+     - Bench
+   * - function_typical
+     - 0 bits
+     - 0
+     - tt
+     - extracted slice and footer
+     - macro
+   * - function
+     - 0 bits
+     - 0 at every corner
+     - all
+     - extracted slice and footer
+     - macro
+   * - function_mismatch
+     - 0 bits
+     - 0 in both samples
+     - tt, 2 samples
+     - extracted slice and footer
+     - macro
+   * - read_access
+     - at most 4.0 ns
+     - 2.933 ns
+     - ss
+     - extracted slice
+     - access
+   * - read_access_stretch
+     - at most 3.0 ns (stretch)
+     - 2.933 ns
+     - ss
+     - extracted slice
+     - access
+   * - sense_offset
+     - within 50 mV, 3 sigma
+     - -37.9 to +30.3 mV
+     - tt, 40 samples
+     - schematic
+     - sense
+   * - write_time
+     - at most 0.8 ns
+     - 0.295 ns
+     - sf, sample 40
+     - extracted slice
+     - write
+   * - read_snm
+     - at least 100 mV
+     - 429.2 mV
+     - 125 C, 1.62 V, sample 21
+     - schematic cells, extracted footer
+     - snm
+   * - active_current
+     - at most 300 uA
+     - 421.0 uA (missed)
+     - tt
+     - extracted slice and footer, routed controller
+     - macro
+   * - sleep_current
+     - at most 5 uA
+     - 3.80 uA
+     - ff
+     - extracted slice and footer, routed controller
+     - macro
+   * - sleep_current_stretch
+     - at most 2 uA (stretch)
+     - 3.80 uA (missed)
+     - ff
+     - extracted slice and footer, routed controller
+     - macro
+   * - sleep_retention
+     - 0 bits
+     - 0 at every corner
+     - all
+     - extracted slice and footer
+     - macro
+   * - wake_read
+     - 0 bits
+     - 0 at every corner
+     - all
+     - extracted slice and footer
+     - macro
+   * - model_access
+     - at most 15%
+     - 1.89%
+     - ss
+     - model against the extracted slice
+     - access
+   * - bist_transistor_pass
+     - 1
+     - 1
+     - tt, ss
+     - extracted slice and footer, RTL in Verilator
+     - bist_cosim
+   * - bist_transistor_done
+     - 1
+     - 1
+     - tt, ss
+     - extracted slice and footer, RTL in Verilator
+     - bist_cosim
+   * - bist_model_bench
+     - 0 failures
+     - 0
+     - five corners of the model
+     - model, RTL in Icarus
+     - bist_model
+   * - bist_reset
+     - 0 outputs
+     - 0
+     - logic
+     - RTL in Icarus
+     - bist_reset
+   * - bist_route_violations
+     - 0
+     - 0
+     - flow
+     - routed netlist
+     - bist_flow
+   * - bist_setup_slack
+     - at least 0 ns
+     - 0.000 ns
+     - slow Liberty
+     - routed netlist
+     - bist_flow
+   * - bist_hold_slack
+     - at least 0 ns
+     - 0.181 ns
+     - fast Liberty
+     - routed netlist
+     - bist_flow
+   * - read_split (project)
+     - at least 100 mV
+     - 188.4 mV
+     - fs
+     - extracted slice
+     - access
+   * - sense_to_latch (project)
+     - at least 0.05 ns
+     - 0.131 ns
+     - ff
+     - extracted slice
+     - access
+   * - held_output (project)
+     - at most 100 mV
+     - 1.28 mV
+     - ff
+     - extracted slice
+     - access
+   * - write_footer_release (project)
+     - at least 100 mV
+     - 116.0 mV
+     - ss
+     - extracted slice and footer
+     - write
+   * - write_footer_hold (project)
+     - at least 50 mV
+     - 71.4 mV
+     - fs
+     - extracted slice and footer
+     - write
+   * - tm_write (project)
+     - 0 bits
+     - 0 at every corner
+     - all
+     - extracted slice and footer
+     - write_tm
+   * - tm_footer_on (project)
+     - at most 40 mV
+     - 9.4 mV
+     - ss
+     - extracted slice and footer
+     - write_tm
+   * - sleep_vg_low, sleep_vg_high (project)
+     - 250 to 550 mV
+     - 309.7 mV
+     - ff
+     - extracted footer
+     - macro
+   * - powerup (project)
+     - 0 bits
+     - 0
+     - tt, ss, ff
+     - extracted slice and footer
+     - powerup
+   * - bist_reset_flags (project)
+     - 0
+     - 0
+     - logic
+     - RTL in Icarus
+     - bist_reset
+   * - rgs_column write_time
+     - at most 0.8 ns
+     - 0.274 ns
+     - sf
+     - schematic of the slice (held there by its configuration)
+     - slice_write
+   * - rgs_footer wake_read
+     - 0 bits
+     - 0 at every corner
+     - all
+     - schematic of the footer (held there by its configuration)
+     - footer_wake
+   * - rgs_footer wake_vg (project)
+     - at most 10 mV
+     - 6.1 mV
+     - ff
+     - schematic of the footer (held there by its configuration)
+     - footer_wake
+
+active_current has been missed through three recorded attempts and stands in the pending list; the leaner
+periphery that it needs is later work. The sleep current now includes the controller, whose 3.49 uA at ff puts
+the stretch row out of reach in this cut (Design failures, The controller's share of the sleep current).
+
 
 Characteristics
 ---------------
@@ -197,9 +417,42 @@ Settled sleep VG
 The macro bench starts from the settled sleep state and prints every row's VG there. Lowest and highest over the
 sixteen rows, extracted footer, from the runs named in the results:
 
-SLEEP_VG_TABLE
 
-Only the fast hot corner reaches the clamp level within any practical sleep; at sf the fast nfet's footer
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest VG
+     - Highest VG
+     - Macro's sleep current
+     - Controller's sleep current
+   * - tt
+     - 227.0 mV
+     - 227.0 mV
+     - 0.021 uA
+     - 2.65 uA
+   * - ss
+     - 292.7 mV
+     - 292.8 mV
+     - 0.013 uA
+     - 2.30 uA
+   * - ff
+     - 309.7 mV
+     - 309.7 mV
+     - 0.310 uA
+     - 3.49 uA
+   * - sf
+     - 67.8 mV
+     - 67.8 mV
+     - 0.131 uA
+     - 2.45 uA
+   * - fs
+     - 308.1 mV
+     - 308.2 mV
+     - 0.020 uA
+     - 2.31 uA
+
+The bench starts every corner from its operating point, the level that a long sleep reaches; at sf the fast nfet's footer
 off-current outweighs the row's leakage, so VG settles low and the leakage saving of the source bias is lost there,
 while retention and sleep current are still met. One row with its footer at the operating point shows the same
 against temperature:
@@ -210,7 +463,36 @@ against temperature:
 Supply current
 ~~~~~~~~~~~~~~
 
-CURRENT_TABLE
+The macro bench's supply currents at each corner, the macro and the controller apart (clean-clone run of
+d8f9afb). Active is the mean over alternating reads and inverse writes of the checkerboard at 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Active, macro
+     - Active, controller
+     - Active, total
+   * - tt
+     - 418.3 uA
+     - 2.66 uA
+     - 421.0 uA
+   * - ss
+     - 368.0 uA
+     - 2.30 uA
+     - 370.3 uA
+   * - ff
+     - 484.6 uA
+     - 3.50 uA
+     - 488.1 uA
+   * - sf
+     - 376.0 uA
+     - 2.45 uA
+     - 378.4 uA
+   * - fs
+     - 370.7 uA
+     - 2.32 uA
+     - 373.0 uA
 
 Charge per cycle by block, at tt, from the charge bench (tools/gen_charge_bench.py: the macro bench up to the end
 of its active window at a 0.5 ns step, each block on its own supply source, schematic with the drawn slice's 20 fF
@@ -300,10 +582,11 @@ through the measured sensitivities, for read disturb, write failure within the w
 and a read whose split does not exceed the amplifier's offset. Where no sample of a point fails, the probability is
 the Gaussian tail of the linearised margin and says so.
 
-Against the transistors the model's read access is within 2% at every point run: 1.66% at tt and 1.89% at ss in the
-access bench at the locked corners, and 1.54% to 1.86% over 1.62 to 1.98 V and -40 to 125 C at typical process
-(`signoff sim` of a copy of the configuration, bench access, `--corner tt --at vdd=1.62,1.8,1.98 --at
-temp=-40,27,125`, work tree, extracted slice). Because DLAT gates Q, the access is in effect the chain's CLK-to-DLAT
+Against the transistors the model's read access is within 2% at every point run: 1.66% at tt, 1.89% at ss, 1.26%
+at ff, 1.56% at sf and 1.78% at fs in the access bench of the clean-clone run of d8f9afb, and 1.54% to 1.86% over
+1.62 to 1.98 V and -40 to 125 C at typical process (`signoff sim` of a copy of the configuration, bench access,
+`--corner tt --at vdd=1.62,1.8,1.98 --at temp=-40,27,125`, work tree, extracted slice). The model is always a
+little fast, by 20 to 55 ps. Because DLAT gates Q, the access is in effect the chain's CLK-to-DLAT
 time plus the output delay, and the model is weakest where that stops being true: its bitline split is 24% high at
 tt and 42% high at ss, because it ignores the wordline ramp and the far cell's VG, and a corner at which the
 amplifier resolved after DLAT would show that error in the access time. The model's screen shift (the access-device

@@ -87,8 +87,9 @@ Findings on the plan
      - The macro bench's command adds the controller's current from a short run of its routed netlist on kit
        cells (build/bist_flow/flow/rgs_bist.spice, typed out from the flow's netlist by tools/verilog_to_spice.py) at the
        same corner, with TM low and CLK running, Q toggling as in the active window and static for sleep, and prints it
-       apart (i_bist_active_ua, i_bist_sleep_ua). Work-tree runs: 2.66 uA at tt and 3.52 uA at ff, so the sleep current
-       at ff meets 5 uA (about 3.8 uA) but not the 2 uA stretch, and the controller is seven times its 0.5 uA budget
+       apart (i_bist_active_ua, i_bist_sleep_ua). In the clean-clone run of d8f9afb the controller drew 2.65 uA at tt
+       and 3.49 uA at ff in sleep, so the sleep current at ff meets 5 uA (3.80 uA) but not the 2 uA stretch, and the
+       controller is seven times its 0.5 uA budget
        (Design failures, The controller's share of the sleep current).
    * - R7
      - The VG rail adds 17 to 28 mV at the far cell on top of the footer while a row reads.
@@ -161,8 +162,8 @@ Findings on the plan
      - Controller outputs change one clock-to-output delay after the macro samples them on the same edge.
      - minor
      - The controller runs on the falling edge of CLK.
-     - bist_cosim passes at tt and ss (`signoff sim` of a copy of signoff/riegroundsram.toml, bench bist_cosim, `--corner tt,ss --samples 0`, work tree, extracted slice and footer: done 1 and pass 1 at both, BIST_DONE at 1640.3 ns and
-       1640.4 ns, 1,517 and 1,568 CPU s). bist_flow constrains TA, TD and TWE 1.0 ns ahead of and 0.3 ns after the CLK rise
+     - bist_cosim passes at tt and ss in the clean-clone run of d8f9afb (done 1 and pass 1 at both, 1,599 and
+       1,649 CPU s), and in the work-tree runs before it BIST_DONE rose at 1640.3 ns and 1640.4 ns. bist_flow constrains TA, TD and TWE 1.0 ns ahead of and 0.3 ns after the CLK rise
        and Q from 1.0 to 4.0 ns after it, and gave 0 routing violations, setup slack 0.000 ns (the TM latch borrows; the
        next paths at the slow Liberty are the registered Q reduction with 0.17 ns and TWE with 0.41 ns) and hold slack 0.18 ns at the fast Liberty (`make
        controller`, work tree).
@@ -233,10 +234,10 @@ Second reading of the plan
        below), so the write bench also prints VG at the far cell 0.4 ns after the wordline reaches half supply,
        held by the project row write_footer_hold (at least 50 mV with the normal window). Under TM the bench
        write_tm writes the whole row three times in both directions and the project rows tm_write (0 wrong bits)
-       and tm_footer_on (VG there at most 40 mV) hold the short window. Work-tree runs of the generated decks
-       (`signoff sim` of a copy of signoff/riegroundsram.toml with the bench added, `--samples 0`, extracted
-       slice and footer): VG 0.4 ns after the wordline is 191, 95, 314, 171 and 122 mV with the normal window and
-       0.5, 9.4, 0.6, 3.9 and 0.8 mV under TM at tt, ss, ff, sf and fs.
+       and tm_footer_on (VG there at most 40 mV) hold the short window. In the clean-clone run of d8f9afb
+       (extracted slice and footer) VG 0.4 ns after the wordline was 73.4, 84.5, 98.4, 141.0 and 71.4 mV with the
+       normal window and 0.5, 9.4, 0.6, 3.9 and 0.8 mV under TM at tt, ss, ff, sf and fs, with 0 wrong bits under
+       TM at every corner.
    * - S3
      - Under TM the footer is back on by wordline 50%, so a TM write is about as hard as a one-bit field write, and a
        cell that only just flips passes both.
@@ -631,3 +632,37 @@ Found while building the test mode
        50 mV with the normal window (row write_footer_hold) and at most 40 mV under TM (row tm_footer_on).
        write_footer_release stays as it was.
      - The write and write_tm benches at every corner (row S2).
+
+Planted faults
+--------------
+
+Each planted fault is a patch that signoff applies to a copy of the project and its build, and each must turn a
+passing item into a failing one in the clean-clone run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Patch
+     - Caught by
+     - Figures before and after
+   * - column_layout_open_blb_precharge
+     - LVS of rgs_column
+     - The bitline via lands on the wrong line and BLB loses its precharge.
+   * - timing_wen_tap
+     - write_time of rgs_column
+     - WEN taken from the odd tap before c6 is high only while CLK is low, so the write drivers stop before the
+       wordline.
+   * - sense_input_narrow
+     - sense_offset of riegroundsram
+     - The sense amplifier's BL input device drawn 1 um wide instead of 2 um. Transistors at tt, 40 samples:
+       -37.9 to +30.3 mV (3 sigma) before, 205.7 mV after (samples 155.5 to 199.5 mV), against 50 mV. The model,
+       from its own benches at tt on the patched copy: the amplifier's own offset (model_sense_offset_mv) moves from
+       -3.5 mV to 157.5 mV, the read margin at the amplifier from 24.7 to 13.5 sigma and its failure tail from
+       3.9e-135 to 7.1e-42, while model_access_ns stays at 1.866 ns because DLAT, not the decision, sets Q's
+       timing.
+   * - bist_fail_not_sticky
+     - bist_model_bench
+     - The fail register written with the current compare alone, so BIST_PASS reflects only the last reads.
+       failures 0 before, 25 after (the pass check of five defects at five corners), on a patched copy run with
+       `python3 -m rgs.bist_model`, work tree.

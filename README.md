@@ -42,16 +42,13 @@ met or not built stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9362bf4 (`signoff run` of every configuration,
-61 minutes of wall time on 8 cores), with the column slice and the row footer taken from their extracted layouts in
-every bench that places them and every other block from its schematic, unless the row says otherwise. The
-clean-clone run of commit 35d10a8, after the preset switches and the held read, printed every one of these figures
-again to the digits shown, and gave the held_output figures. That run ended in SIGNOFF FAIL on riegroundsram only
-because signoff took held_q_mv, about 1 mV against its 100 mV bound, for a figure in the wrong unit and left the row
-unmeasured; the access bench now names it in `as_printed`. Corners are
-tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C). signoff's own
-table of the run words every row "on the schematic", because the blocks that are not drawn stay schematics; its
-notes name them, and the slice and footer are not among them.
+Every figure below comes from the clean-clone `.ci/run` of commit d8f9afb (`signoff run` of every configuration,
+68 minutes of wall time on 8 cores, exit 0), with the column slice and the row footer taken from their extracted
+layouts in every bench that places them and every other block from its schematic, unless the row says otherwise.
+Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C).
+signoff's own table of the run words every row "on the schematic", because the blocks that are not drawn stay
+schematics; its notes name them, and the slice and footer are not among them. The same figures, with their
+sources, are in the datasheet (doc/datasheet.rst, Results).
 
 | Row | Limit | Figure | Bench and corners | Status |
 | --- | --- | --- | --- | --- |
@@ -60,35 +57,52 @@ notes name them, and the slice and footer are not among them.
 | function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met |
 | read_access | 4.0 ns | 2.933 ns worst (ss); tt 1.897, ff 1.579, sf 2.405, fs 2.236 | access, all five | met |
 | read_access_stretch | 3.0 ns | 2.933 ns (ss) | access | met (stretch) |
-| sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV (mean -3.8 mV, sigma 11.4 mV) | sense, tt, 40 samples, schematic | met |
-| write_time | 0.8 ns | 0.295 ns worst (sf, sample 40); worst at tt 0.227, ss 0.266, ff 0.269, fs 0.258 | write, all five, 40 samples each | met |
-| read_snm | 100 mV | 429.2 mV worst (125 C, sample 21), 430.0 mV worst (-40 C); with the footer's schematic as the specification asks, 428.9 and 428.7 mV (design review, C5) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
-| active_current | 300 uA | 418.3 uA (365.3 uA on the schematic with the drawn bitline wire, charge bench below) | macro, tt | missed, pending |
-| sleep_current | 5 uA | 0.310 uA, settled | macro, ff | met |
-| sleep_current_stretch | 2 uA | 0.310 uA | macro, ff | met (stretch) |
+| sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV | sense, tt, 40 samples, schematic | met |
+| write_time | 0.8 ns | 0.295 ns worst (sf, sample 40) | write, all five, 40 samples each | met |
+| read_snm | 100 mV | 429.2 mV worst (125 C, sample 21) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
+| active_current | 300 uA | 421.0 uA (418.3 uA macro, 2.66 uA controller) | macro, tt | missed, pending |
+| sleep_current | 5 uA | 3.80 uA (0.31 uA macro, 3.49 uA controller), settled | macro, ff | met |
+| sleep_current_stretch | 2 uA | 3.80 uA | macro, ff | missed (stretch, gates nothing) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
 | wake_read | 0 bits | 0 at every corner | macro, all five | met |
-| model_access | 15% | none | access | pending: no model yet |
-| bist rows (7) | | none | | pending: no controller yet |
-| read_split (project) | at least 100 mV | 188.4 mV worst (fs); tt 284.5, ss 236.3, ff 269.3, sf 312.0 | access, all five | met |
-| sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff); tt 0.160, ss 0.297, sf 0.240, fs 0.155 | access, all five | met |
-| held_output (project) | at most 100 mV | 1.28 mV worst (ff); tt 0.90, ss 0.55, sf 0.72, fs 0.70 (run of 35d10a8) | access, all five | met |
-| write_footer_release (project) | at least 100 mV | 116.1 mV worst (ss), 342.4 mV at ff | write, all five | met |
+| model_access | 15% | 1.89% worst (ss); tt 1.66, ff 1.26, sf 1.56, fs 1.78 | access, all five, model | met |
+| bist_transistor_pass, bist_transistor_done | 1 | 1 and 1 at tt and ss, BIST_DONE 1615 ns after the CLK rise that follows TM | bist_cosim, tt, ss | met |
+| bist_model_bench | 0 failures | 0 of 325 checks, five corners of the model, good memory and six defects | bist_model | met |
+| bist_reset | 0 outputs | 0 unknown outputs in 3,520 checks | bist_reset | met |
+| bist_route_violations | 0 | 0 | bist_flow | met |
+| bist_setup_slack | at least 0 ns | 0.000 ns (the TM latch borrows; the next paths have 0.17 and 0.41 ns at the slow Liberty) | bist_flow, slow and fast Liberty, 5% derate | met |
+| bist_hold_slack | at least 0 ns | 0.181 ns (fast Liberty; 0.500 ns at slow) | bist_flow | met |
+| read_split (project) | at least 100 mV | 188.4 mV worst (fs) | access, all five | met |
+| sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff) | access, all five | met |
+| held_output (project) | at most 100 mV | 1.28 mV worst (ff) | access, all five | met |
+| write_footer_release (project) | at least 100 mV | 116.0 mV worst (ss) | write, all five | met |
+| write_footer_hold (project) | at least 50 mV | 71.4 mV worst (fs); tt 73.4, ss 84.5, ff 98.4, sf 141.0 | write, all five | met |
+| tm_write (project) | 0 bits | 0 at every corner | write_tm, all five | met |
+| tm_footer_on (project) | at most 40 mV | 9.4 mV worst (ss); tt 0.5, ff 0.6, sf 3.9, fs 0.8 | write_tm, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
-| powerup (project) | 0 bits | 0 at tt, ss and ff | powerup, tt, ss, ff | met |
+| powerup (project) | 0 bits | 0 at tt, ss and ff | powerup | met |
+| bist_reset_flags (project) | 0 | 0 | bist_reset | met |
 
 The rows of the two drawn blocks' own configurations:
 
 | Configuration | Checks | Rows |
 | --- | --- | --- |
-| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match (116 devices, 42 ports), extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.274 ns worst (sf) on the schematic of the slice with its extracted netlist checked by LVS; signoff holds an analog row to the schematic while any cell of its bench has no layout (pending, 'tool:') |
-| rgs_footer | DRC 0, LVS match (20 devices, 7 ports), extraction | wake_read 0 bits and wake_vg at most 6.1 mV at all five corners, held to the schematic for the same reason |
+| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match, extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.274 ns worst (sf), held to the schematic of the slice because the configuration lists the undrawn cells of its bench (pending) |
+| rgs_footer | DRC 0, LVS match, extraction | wake_read 0 bits and wake_vg at most 6.1 mV (ff) at all five corners, held to the schematic for the same reason |
 
-The sleep current does not include the March C- controller, which is not built. It is the settled current: the
-bench starts from the settled sleep state and reads the supply over five clock periods there, before the first
-wake. Over the last five periods of the second sleep, 1 us after entry from written data, the bench prints
-i_sleep_entry_ua, which no row judges (0.287 uA at ff; at fs the footers' recovery from their turn-off kick makes it
-negative, -0.113 uA).
+The macro configuration's two planted faults were caught in the same run: the sense amplifier's input device at
+half width by sense_offset (205.7 mV against 50 mV), and the controller's fail register written with the current
+compare alone by bist_model_bench (25 failures).
+
+The supply currents include the March C- controller. The macro bench's command (rgs/macro_bench.py) runs the
+macro deck, then the controller's routed netlist on kit cells alone at the same corner with TM low, CLK running
+and Q toggling as in the active window (static for sleep), and adds the controller's mean current to the macro's
+(printed apart as i_bist_active_ua and i_bist_sleep_ua: 2.66 and 2.65 uA at tt, 3.50 and 3.49 uA at ff). The
+controller's share of the sleep current is seven times the plan's 0.5 uA budget (Design failures, The controller's
+share of the sleep current). The sleep current is the settled current: the bench starts from the settled sleep
+state and reads the supply over five clock periods there, before the first wake. Over the last five periods of the
+second sleep, 1 us after entry from written data, the bench prints i_sleep_entry_ua for the macro alone, which no
+row judges (0.287 uA at ff).
 
 The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
 timing figures come from the access and write benches at a 10 ps step. The same deck at tt with a 0.1 ns largest
@@ -177,35 +191,47 @@ would need is in doc/failures.rst (The active current of the first cut).
 ## CPU and memory
 
 CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
-(peak_mem_mb), both printed by each bench. The first figures are from the clean-clone `.ci/run` of commit c003b67
-(49.6 minutes of wall time on 8 cores, at most six runs at once), the second from that of commit 35d10a8 (60.4
-minutes, at most four at once), both with nothing else running.
+(peak_mem_mb), both printed by each bench. The figures are from the clean-clone `.ci/run` of commit d8f9afb (68.1
+minutes of wall time on 8 cores, at most four runs at once, nothing else running); the last column repeats the
+clean-clone run of commit 35d10a8, before the controller, on another machine of the same kind.
 
-| Configuration and bench | Runs | CPU s a run, c003b67 | CPU minutes, c003b67 | CPU s a run, 35d10a8 | CPU minutes, 35d10a8 | Peak memory |
-| --- | --- | --- | --- | --- | --- | --- |
-| riegroundsram macro | 7 | 1,396 to 1,508 | 168.7 | 1,169 to 1,345 | 142.7 | 2,401 MB |
-| riegroundsram write | 205 | 16.8 to 30.3 | 71.3 | 13.1 to 19.6 | 57.2 | 350 MB |
-| riegroundsram access | 5 | 218 to 292 | 20.8 | 164 to 191 | 14.5 | 1,461 MB |
-| riegroundsram powerup | 3 | 130 to 160 | 7.1 | 124 to 138 | 6.5 | 2,400 MB |
-| riegroundsram snm | 80 | 3.6 to 6.1 | 6.0 | 3.5 to 6.0 | 5.9 | 106 MB |
-| riegroundsram sense | 40 | 1.5 to 1.6 | 1.1 | 1.6 to 1.9 | 1.1 | 45 MB |
-| rgs_column slice_write | 5 | 24.3 to 26.0 | 2.1 | 20.1 to 25.6 | 1.9 | 373 MB |
-| rgs_column planted circuit fault (slice_write) | 5 | 19.1 to 23.4 | 1.8 | 19.6 to 21.9 | 1.8 | 373 MB |
-| rgs_footer footer_wake | 5 | 14.8 to 15.7 | 1.3 | 13.6 to 15.7 | 1.2 | 571 MB |
-| all | 355 | | 280.2 | | 232.8 | |
+| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 35d10a8 |
+| --- | --- | --- | --- | --- | --- |
+| riegroundsram macro (with the controller's current) | 7 | 848 to 919 | 105.0 | 2,402 MB | 142.7 |
+| riegroundsram bist_cosim | 2 | 1,599 (tt), 1,649 (ss) | 54.1 | 2,405 MB | |
+| riegroundsram write | 205 | 7.4 to 8.8 | 26.7 | 350 MB | 57.2 |
+| riegroundsram access (with the model's read-path benches) | 5 | 118 to 121 | 10.0 | 1,461 MB | 14.5 |
+| riegroundsram powerup | 3 | 96 to 116 | 5.2 | 2,401 MB | 6.5 |
+| riegroundsram snm | 80 | 2.1 to 3.5 | 3.4 | 106 MB | 5.9 |
+| riegroundsram bist_model | 1 | 87 | 1.5 | 655 MB | |
+| riegroundsram planted fault, fail register (bist_model) | 1 | 89 | 1.5 | 655 MB | |
+| riegroundsram bist_flow | 1 | 74 | 1.2 | 579 MB | |
+| riegroundsram sense | 40 | 1.0 to 1.2 | 0.7 | 45 MB | 1.1 |
+| riegroundsram planted fault, sense input (sense) | 40 | 1.0 to 1.1 | 0.7 | 45 MB | |
+| riegroundsram write_tm | 5 | 8.0 to 8.6 | 0.7 | 349 MB | |
+| riegroundsram bist_reset | 1 | 0.1 | 0.0 | 14 MB | |
+| rgs_column slice_write | 5 | 9.6 to 9.9 | 0.8 | 373 MB | 1.9 |
+| rgs_column planted circuit fault (slice_write) | 5 | 9.3 to 9.8 | 0.8 | 373 MB | 1.8 |
+| rgs_footer footer_wake | 5 | 6.2 to 6.5 | 0.5 | 571 MB | 1.2 |
+| all | 406 | | 213.0 | | 232.8 |
 
-DRC, LVS and extraction take seconds and print no cpu_s. The sum of 232.8 CPU minutes would take about 116 minutes
-on two cores, just inside CI's 120, and the budget of 120 CPU minutes stands in the pending list.
+DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
+about 80 CPU s) print no cpu_s. The machine of this run was faster than that of 35d10a8 (the write bench, whose deck
+gained one measure, took 26.7 CPU minutes against 57.2). The target for this revision was 180 CPU minutes, so that two cores
+finish within CI's 120 minutes; 213.0 misses it, and on the slower machine of 35d10a8 the same runs would come to
+about 320 (the benches that both runs share took 1.52 times as long there). The co-simulation is 54 of the 213 minutes: it runs the whole transistor macro for 165 cycles at two
+corners, because the rows ask for the whole of March C- on the transistor macro, and its sequence was not cut.
 
-Between the two runs, the macro and access benches came to preset their latches through switches that open 1 ps
-into the transient instead of .ic, which saves the operating point's 90 CPU s in each whole-macro run and about
-40 s in each access run with the same figures, and the Makefile came to run at most four benches at once, because
-the tt macro run took 1,423 CPU s among six runs against 1,104 s beside one other. A whole-macro run still costs
-about 1,000 CPU s with few runs beside it, about 12 CPU s for each of its 82 accesses, and the seven that the rows
-need are about 117 CPU minutes, so the budget cannot be met with the rows' sequences on this simulator.
-doc/failures.rst gives the levers used, what each saved, and the simulator settings that were measured and not
-taken (The cost of CI, An operating point that cost 200 s, The second sleep, the sleep current and the cost a
-cycle, and Presets that cost 90 s, and the settings that were tried).
+Levers used in this revision: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to 1
+once XSPICE bridges are in the circuit, which doubled the macro deck's time points (Design failures, Time points
+doubled by the bridges); the cocotb bench takes only the model's timing and write parameters at each corner, not its
+mismatch sensitivities (290 to 87 CPU s); the controller's share of the macro's current comes from a run of its 122
+kit cells alone (51 CPU s a corner) rather than from the whole macro; the access bench runs only the model's read
+path (about 9 CPU s a corner). Not tried: bypass=1 on the co-simulation, which cut the macro deck's transient by 21%
+in the measurement of the kit notes but moved its settled sleep current, and which no kept comparison run shows
+harmless for bist_cosim. Earlier levers and the settings measured and not taken are in doc/failures.rst (The cost of
+CI, An operating point that cost 200 s, The second sleep, the sleep current and the cost a cycle, and Presets that
+cost 90 s, and the settings that were tried).
 
 ## Observations
 
@@ -228,8 +254,8 @@ signoff/pending, which is the state of this cut.
 
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice, xschem, Magic, signoff and the SKY130 PDK under `$PDK_ROOT`),
-the main job is the whole macro at the typical corner, which prints its figures:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, Verilator, Icarus, Yosys, OpenROAD with its flow
+scripts under `$FLOW_HOME`, signoff and the SKY130 PDK under `$PDK_ROOT`), the main job is the whole macro at the typical corner, which prints its figures:
 
     python3 -m pip install -r requirements.txt && make macro
 
@@ -237,8 +263,10 @@ The tests are the project's own unit tests and `signoff run` on every configurat
 
     python3 -m pip install -r requirements.txt && make check
 
-CI runs `.ci/run`, which installs the Python packages, builds the netlists from the schematics and the layouts
-from their scripts, prints the pending list and then runs `make check`.
+CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, cocotb and matplotlib), builds the
+netlists from the schematics, the layouts from their scripts, the Verilated controller and the controller's routed
+netlist through the stock flow, prints the pending list and then runs `make check`. The model's long sweep is
+`make sweep` and its access table `make model-access`; neither runs in CI.
 
 ## Pins
 
