@@ -75,11 +75,8 @@ def deck(header, cells_path, netlist_path):
     return "\n".join(out) + "\n"
 
 
-def kit_subcircuits(netlist_text, kit_text):
-    """The kit's subcircuits of every cell that the netlist places."""
-    names = sorted({line.split()[-1] for line in netlist_text.splitlines() if line[:1].lower() == "x"})
-    if not names:
-        raise SimulationError("the controller's netlist places no cell")
+def kit_cells(names, kit_text):
+    """The kit's subcircuits of the named cells."""
     out = []
     for name in names:
         match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends", kit_text)
@@ -87,6 +84,14 @@ def kit_subcircuits(netlist_text, kit_text):
             raise SimulationError(f"the kit holds no {name}")
         out.append(match[0])
     return "\n".join(out) + "\n"
+
+
+def kit_subcircuits(netlist_text, kit_text):
+    """The kit's subcircuits of every cell that the netlist places."""
+    names = sorted({line.split()[-1] for line in netlist_text.splitlines() if line[:1].lower() == "x"})
+    if not names:
+        raise SimulationError("the controller's netlist places no cell")
+    return kit_cells(names, kit_text)
 
 
 def check_ports(netlist_text):

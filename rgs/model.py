@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
+from rgs.bist_current import KIT_CELLS, kit_cells
 from rgs.snm_post import CurveError, lobe_squares, read_curve
 from rgs.spiceout import SimulationError, require, values
 
@@ -129,15 +130,8 @@ def signoff_kit(environment):
 
 
 def standard_cells(names):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    out = []
-    for name in names:
-        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
-        if not match:
-            raise SimulationError(f"{library} holds no {name}")
-        out.append(match[0])
-    return "\n".join(out)
+    library = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    return kit_cells(names, library.read_text()).rstrip("\n")
 
 
 def own_kit(corner, folder, vdd=None, temp=None):
