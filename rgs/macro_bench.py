@@ -8,9 +8,9 @@ from pathlib import Path
 from rgs.access import cpu_seconds, kit_lines, peak_memory_mb
 from rgs.bist_current import controller_current_ua
 from rgs.model import own_lines, run_deck
-from rgs.macro_post import count, q_settle_ns, read_expectations
+from rgs.macro_post import read_figures
 from rgs.spiceout import SimulationError, require
-from rgs.waveform import WaveformError, read_table
+from rgs.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = "benches/macro.sp"
@@ -27,8 +27,9 @@ def expand_root(lines):
     out = []
     for line in lines:
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match and "$ROOT" in Path(match[1]).read_text():
-            out += Path(match[1]).read_text().replace("$ROOT", str(ROOT)).splitlines()
+        text = Path(match[1]).read_text() if match else ""
+        if "$ROOT" in text:
+            out += text.replace("$ROOT", str(ROOT)).splitlines()
         else:
             out.append(line)
     return out
@@ -67,10 +68,7 @@ def main():
             for name in (f"vg{row}_dc_mv", f"vg{row}_first_wake_mv", f"vg{row}_wake_mv"):
                 figures[name] = require(found, [name])[0]
 
-        table = read_table(folder / "macro_q.txt")
-        reads = read_expectations(READS)
-        figures |= count(table, reads, vdd)
-        figures["q_settle_ns"] = round(q_settle_ns(table, reads, vdd), 4)
+        figures |= read_figures(folder, vdd, READS)
 
         if not CONTROLLER.is_file():
             raise SimulationError(f"no routed controller at {CONTROLLER}; make builds it")

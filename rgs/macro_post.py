@@ -62,6 +62,15 @@ def q_settle_ns(table, reads, vdd, strobe=STROBE):
     return latest * 1e9
 
 
+def read_figures(folder, vdd, reads_path="benches/macro_reads.csv"):
+    """Wrong bits by figure and the Q settling time, from the Q waveforms that the macro deck wrote in folder."""
+    table = read_table(Path(folder) / "macro_q.txt")
+    reads = read_expectations(reads_path)
+    figures = count(table, reads, vdd)
+    figures["q_settle_ns"] = round(q_settle_ns(table, reads, vdd), 4)
+    return figures
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -69,10 +78,7 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"macro_post: needs SIGNOFF_DIR and SIGNOFF_VDD ({error})")
     try:
-        table = read_table(folder / "macro_q.txt")
-        reads = read_expectations("benches/macro_reads.csv")
-        figures = count(table, reads, vdd)
-        figures["q_settle_ns"] = round(q_settle_ns(table, reads, vdd), 4)
+        figures = read_figures(folder, vdd)
     except WaveformError as error:
         sys.exit(f"macro_post: {error}")
     for name, value in figures.items():

@@ -190,13 +190,18 @@ def read_back(tag, writes=WRITES):
     return out
 
 
+def write_timing(index, time):
+    """The far cell's write time in the write that starts at time: wordline at half supply to the nodes' crossing."""
+    return [f"meas tran wl_rise{index} when v(wl{FAR})=half_supply rise=1 td={time:.2f}n",
+            f"meas tran flip{index} when v({cell(FAR)}.q)=v({cell(FAR)}.qb) cross=1 td={time:.2f}n",
+            f"let t{index}_ns = (flip{index} - wl_rise{index}) * 1e9"]
+
+
 def write_control():
     times = rises()
     out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n"]
     for index, time in enumerate(times):
-        out.append(f"meas tran wl_rise{index} when v(wl{FAR})=half_supply rise=1 td={time:.2f}n")
-        out.append(f"meas tran flip{index} when v({cell(FAR)}.q)=v({cell(FAR)}.qb) cross=1 td={time:.2f}n")
-        out.append(f"let t{index}_ns = (flip{index} - wl_rise{index}) * 1e9")
+        out += write_timing(index, time)
     # a bare > would redirect the let's output to a file, so the comparisons are written gt
     out.append("let t_write_one_ns = t0_ns gt t1_ns ? t0_ns : t1_ns")
     out.append("let t_write_all_ns = t2_ns")
@@ -219,9 +224,7 @@ def test_mode_control():
     times = rises()
     out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n", "let vg_far_tm = -1"]
     for index, time in enumerate(times):
-        out.append(f"meas tran wl_rise{index} when v(wl{FAR})=half_supply rise=1 td={time:.2f}n")
-        out.append(f"meas tran flip{index} when v({cell(FAR)}.q)=v({cell(FAR)}.qb) cross=1 td={time:.2f}n")
-        out.append(f"let t{index}_ns = (flip{index} - wl_rise{index}) * 1e9")
+        out += write_timing(index, time)
         out.append(f"let late{index} = wl_rise{index} + {FOOTER_LATE_NS}n")
         out.append(f"meas tran vg_late{index} find v(vg{FAR}) at=$&late{index}")
         out.append(f"let vg_far_tm = vg_late{index} gt vg_far_tm ? vg_late{index} : vg_far_tm")
