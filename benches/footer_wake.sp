@@ -46,7 +46,7 @@ xrowdec pa pb wlen wld vdd 0 rgs_rowdec
 xfooter vgf pa pb wfoot slp vdd 0 rgs_footer
 xrow_wires wld wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vgf vg0 vg1 vg2 vg3 vg4 vg5 vg6 vg7 vg8 vg9 vg10 vg11 vg12 vg13 vg14 vg15 0 rgs_row_wires
-xcontrol_wires gclk 0 0 pre_b wlen se wen wfoot dlat slp tml 0 we_r pa idle idle idle pb idle idle idle
+xcontrol_wires gclk 0 0 0 pre_b wlen se wen wfoot dlat slp tml 0 we_r pa idle idle idle pb idle idle idle
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rgs_control_wires
 
 * the other fifteen rows load WLEN and SLP as in the macro

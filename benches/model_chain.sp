@@ -21,13 +21,13 @@ vlow low_drive 0 0
 rlow low_drive low 50
 
 xtiming clk low tm we_r gclk pre_b wlen se wen wfoot dlat slp tml vdd 0 rgs_timing
-xclkbuf gclk tml gclkb gclkd tml_b vdd 0 rgs_clkbuf
+xclkbuf gclk tml low gclkb dclk dclkb tml_b vdd 0 rgs_clkbuf
 
 * address registers and predecoders
-xreg_a0 address address tml tml_b gclk gclkb gclkd ar0 vdd 0 rgs_inreg
-xreg_a1 address address tml tml_b gclk gclkb gclkd ar1 vdd 0 rgs_inreg
-xreg_a2 address address tml tml_b gclk gclkb gclkd ar2 vdd 0 rgs_inreg
-xreg_a3 address address tml tml_b gclk gclkb gclkd ar3 vdd 0 rgs_inreg
+xreg_a0 address address tml tml_b gclk gclkb ar0 am0 vdd 0 rgs_inreg
+xreg_a1 address address tml tml_b gclk gclkb ar1 am1 vdd 0 rgs_inreg
+xreg_a2 address address tml tml_b gclk gclkb ar2 am2 vdd 0 rgs_inreg
+xreg_a3 address address tml tml_b gclk gclkb ar3 am3 vdd 0 rgs_inreg
 xpredec_a ar0 ar1 pa0 pa1 pa2 pa3 vdd 0 rgs_predec
 xpredec_b ar2 ar3 pb0 pb1 pb2 pb3 vdd 0 rgs_predec
 
@@ -116,7 +116,7 @@ xdout13 vdd vdd dlat q13 vdd 0 rgs_dout
 xdout14 vdd vdd dlat q14 vdd 0 rgs_dout
 xdout15 vdd vdd dlat q15 vdd 0 rgs_dout
 
-xcontrol_wires gclk gclkb gclkd pre_b wlen se wen wfoot dlat slp tml tml_b we_r pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 low low low low low low low low low low low low low low low low 0 rgs_control_wires
+xcontrol_wires gclk gclkb dclk dclkb pre_b wlen se wen wfoot dlat slp tml tml_b we_r pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 low low low low low low low low low low low low low low low low 0 rgs_control_wires
 
 .nodeset v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd} v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd} v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd} v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd} v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
 

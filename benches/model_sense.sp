@@ -40,7 +40,7 @@ xqload_one q_one vdd rgs_q_load
 xsa_zero bl_zero blb_zero se set_b_zero rst_b_zero vdd 0 rgs_sense_amp
 xdout_zero set_b_zero rst_b_zero dlat q_zero vdd 0 rgs_dout
 xqload_zero q_zero vdd rgs_q_load
-.nodeset v(xdout_one.qs)=0 v(xdout_one.qr)={vdd} v(xdout_zero.qs)={vdd} v(xdout_zero.qr)=0
+.ic v(xdout_one.qs)=0 v(xdout_one.qr)={vdd} v(xdout_zero.qs)={vdd} v(xdout_zero.qr)=0
 
 .save v(se) v(dlat) v(set_b_one) v(rst_b_one) v(rst_b_zero) v(q_one) v(q_zero)
 .end

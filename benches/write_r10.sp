@@ -70,8 +70,8 @@ roverride override_drive override_b 50
 xrowdec vdd vdd wlen wld vdd 0 rgs_rowdec
 xfooter vgf vdd vdd wfoot slp vdd 0 rgs_footer
 xrow_wires wld wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vgf vg0 vg1 vg2 vg3 vg4 vg5 vg6 vg7 vg8 vg9 vg10 vg11 vg12 vg13 vg14 vg15 0 rgs_row_wires
-cloads pre_b 0 80f
-cloadw wen 0 100f
+cloads pre_b 0 45f
+cloadw wen 0 50f
 
 * the far slice whole, the written row last on the bitline, the other rows' footers on
 xfar bl15 blb15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vg15 pre_b wen d15 se set_b rst_b vdd 0 rgs_column

@@ -243,3 +243,118 @@ figures above are read from each run's log in build/crossings/.
 
 The write bench's longest write is at fs_hot (0.438 ns against 0.8 ns), and its smallest VG rise with all sixteen
 bits flipping is at slow_rc_low, the same as the locked ss corner (116 mV against 100 mV).
+
+After the leaner periphery
+--------------------------
+
+The sense, access, write and footer_wake benches were run again at every crossing on the leaner periphery (the
+data-clock gate, the unclocked register keepers, the redrawn sense amplifier, the 0.5 um precharge, the 1 um write
+drivers and the precharge released from c2), in the work tree of this revision, with the same commands as above.
+At fast_cold_high the access command first stopped in its model step (Design failures, An output latch that the
+model's deck started the wrong way) and the write bench's write_footer_hold row was missed, so both were taken
+from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --at vdd=1.98 --at temp=-40
+--samples 0` and the same for write). The write bench's VG 0.4 ns after the wordline (write_footer_hold, at least
+50 mV) is in the table as vg_far_late_mv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 9 8 9 8 9 9 8 9
+
+   * - Crossing
+     - sense.offset_mv
+     - access.t_access_ns
+     - access.split_mv
+     - access.sense_to_dlat_ns
+     - write.t_write_ns
+     - write.vg_far_all_mv
+     - write.vg_far_late_mv
+     - footer_wake.wrong_bits
+     - footer_wake.vg_at_wl_mv
+   * - slow_hot_low
+     - -2.5
+     - 2.803
+     - 290.6
+     - 0.440
+     - 0.416
+     - 234.9
+     - 223.5
+     - 0
+     - 3.0
+   * - slow_cold_high
+     - -1.5
+     - 1.747
+     - 306.3
+     - 0.258
+     - 0.190
+     - 272.1
+     - 79.2
+     - 0
+     - 3.5
+   * - fast_cold_high
+     - 1.5
+     - 1.331
+     - 191.6
+     - 0.199
+     - 0.163
+     - 333.9
+     - 34.8
+     - 0
+     - 4.4
+   * - fast_hot_low
+     - -3.5
+     - 2.065
+     - 239.7
+     - 0.326
+     - 0.337
+     - 289.9
+     - 247.2
+     - 0
+     - 3.5
+   * - sf_cold
+     - -0.5
+     - 2.559
+     - 386.2
+     - 0.448
+     - 0.223
+     - 196.7
+     - 89.7
+     - 0
+     - 2.1
+   * - fs_hot
+     - -3.5
+     - 2.359
+     - 236.2
+     - 0.341
+     - 0.497
+     - 282.6
+     - 268.8
+     - 0
+     - 2.9
+   * - slow_rc_low
+     - -0.5
+     - 2.887
+     - 262.0
+     - 0.470
+     - 0.276
+     - 181.0
+     - 143.8
+     - 0
+     - 1.5
+   * - fast_rc_high
+     - -7.5
+     - 1.538
+     - 299.1
+     - 0.241
+     - 0.272
+     - 410.2
+     - 184.9
+     - 0
+     - 6.1
+
+One figure misses its row: write_footer_hold at fast_cold_high, 34.8 mV against at least 50 mV. The chain of the
+previous revision missed it there too, by more (23.5 mV, the same bench with that revision's rgs_timing,
+`signoff sim` of a copy of the configuration, `--corner ff --at vdd=1.98 --at temp=-40 --samples 0`). At that
+crossing the write flips in 0.163 ns and the footer comes back on within the 0.4 ns after the wordline at which
+the row reads VG, so the short window still covers the write, which lands with no wrong bit. The row's fixed
+0.4 ns is what misses; the locked corners all meet it. The longest write is at fs_hot (0.497 ns against 0.8 ns),
+read access at the crossings is at most the 2.887 ns of the locked ss corner, and no wake read fails.

@@ -43,7 +43,7 @@ after SLEEP falls.
      - SR output latch set from both sense outputs, Q driver
    * - rgs_timing, rgs_clkbuf
      - xschem
-     - mode latch, clock gate, inverter-chain timing generator, register clock buffer
+     - mode latch, clock gate, inverter-chain timing generator, register clock buffer and the data-clock gate
    * - rgs_inreg
      - xschem
      - pin or test input selected by the latched TM, edge-triggered register (21 of them)
@@ -146,7 +146,8 @@ least 188 mV at every corner against a 50 mV offset bound.
 Write
 ~~~~~
 
-The sixteen data registers load only in a write. WEN enables the sixteen write drivers, and WFOOT switches off the
+The sixteen data registers load only in a write: their clock DCLK is GCLK gated by the WE register's master
+latch, so a read leaves them and their clock still. WEN enables the sixteen write drivers, and WFOOT switches off the
 footer of the selected row from before the wordline rises until after the worst write time, but before the
 wordline falls, so the flipped cells regenerate while they are still driven. The assist depends on the data: when
 all sixteen bits flip no cell of the row grounds VG and it rises by 100 to 300 mV, while with one bit flipping the
@@ -494,40 +495,51 @@ d8f9afb). Active is the mean over alternating reads and inverse writes of the ch
      - 2.32 uA
      - 373.0 uA
 
-Charge per cycle by block, at tt, from the charge bench (tools/gen_charge_bench.py: the macro bench up to the end
-of its active window at a 0.5 ns step, each block on its own supply source, schematic with the drawn slice's 20 fF
-on each bitline, work tree of commit 9362bf4):
+Charge per cycle by block, at tt, from the charge bench (rgs/charge.py: the macro bench up to the end of its
+alternating window at a 0.5 ns step, each block on its own supply source, extracted slices, work tree of this
+revision), for the two halves of the window:
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - pC a cycle
+     - half A, pC a cycle
+     - half B, pC a cycle
    * - timing chain and control drivers
-     - 0.780
-   * - clock gate, GCLK and register clock buffer
-     - 0.365
+     - 0.772
+     - 0.776
+   * - clock gate, GCLK and register clocks
+     - 0.231
+     - 0.231
    * - input registers
-     - 0.351
+     - 0.412
+     - 0.543
    * - decoders and wordlines
-     - 0.128
+     - 0.162
+     - 0.287
    * - footers
-     - 0.111
+     - 0.112
+     - 0.122
    * - precharge and bitlines
-     - 0.711
+     - 0.565
+     - 0.586
    * - cells
-     - 0.060
+     - 0.080
+     - 0.090
    * - write drivers
-     - 0.026
+     - 0.020
+     - 0.023
    * - sense amplifiers
-     - 0.428
-   * - output latches and Q loads
-     - 0.692
+     - 0.451
+     - 0.451
+   * - output latches and Q pins
+     - 0.626
+     - 0.624
    * - all, as supply current
-     - 365.3 uA
+     - 343.1 uA
+     - 373.1 uA
 
-The macro bench on the extracted slices draws about 53 uA more than this schematic figure, from the drawn sense
-amplifier's wiring and dummy gates and the cells' wiring. The controller is not in the charge bench.
+The controller is not in the charge bench; the macro bench adds its 2.66 uA at tt.
 
 Write time and read margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -538,8 +550,8 @@ Write time and read margin
 .. image:: plot_butterfly.png
    :width: 40%
 
-The worst write at sf over 40 samples is one bit flipping against fifteen held, 0.295 ns (sample 40), and the
-all-bit write is 20 to 30 ps faster. The worst read butterfly is sample 21 at 125 C and 1.62 V, 429.2 mV.
+The worst write at sf over 40 samples is one bit flipping against fifteen held, 0.329 ns (sample 23), and the
+all-bit write is about 30 ps faster (0.300 ns at worst). The worst read butterfly is sample 21 at 125 C and 1.62 V, 429.2 mV.
 
 Model
 -----
@@ -644,13 +656,16 @@ seeds.
      - the drawn slice's far cell written, and the drawn footer's first read after SLEEP falls
 
 Four planted faults, each a patch applied to a copy by signoff, must each turn a passing item into a failing one: a
-bitline via on the wrong line (LVS of rgs_column), the WEN tap moved to the wrong chain stage (write_time of
+bitline via on the wrong line (LVS of rgs_column), the write-enable gate fed the inverted WE (write_time of
 rgs_column), the sense amplifier's BL input device drawn at half width (sense_offset; the model's own offset of the
-amplifier moves from -3.5 mV to 157.5 mV and its read-failure tail from 3.9e-135 to 7.1e-42 at tt), and the
+amplifier moved from -3.5 mV to 157.5 mV and its read-failure tail from 3.9e-135 to 7.1e-42 at tt on the
+amplifier of commit d8f9afb), and the
 controller's fail register written with the current compare alone (bist_model_bench).
 
-The datasheet's curves are drawn by tools/plot_datasheet.py from these runs, made in the work tree while this
-revision was built, outside CI:
+The datasheet's curves are drawn by tools/plot_datasheet.py from these runs, made in the work tree outside CI.
+The access, write and failure curves and the slice's drawing are from this revision. The butterfly and sleep
+curves are from the runs of commit d8f9afb's work tree: their benches hold only cells, a row's rail and footer,
+which this revision does not change.
 
 .. list-table::
    :header-rows: 1
@@ -658,10 +673,10 @@ revision was built, outside CI:
    * - Plot
      - Run
    * - plot_access_model.png
-     - `signoff sim` of a copy of the configuration, bench access, `--corner tt --samples 0 --at
-       vdd=1.62,1.8,1.98 --at temp=-40,27,125` (extracted slice; model and transistors from the same runs)
+     - `signoff sim -j 3 signoff/riegroundsram.toml access --corner tt --samples 0 --at vdd=1.62,1.8,1.98 --at
+       temp=-40,27,125` (extracted slice; model and transistors from the same runs)
    * - plot_write_spread.png
-     - the same, bench write, `--corner sf --samples 40` (extracted slice)
+     - `signoff sim signoff/riegroundsram.toml write --corner sf` (40 samples, extracted slice)
    * - plot_butterfly.png
      - the same, bench snm, `--corner tt --samples 40 --at temp=125 --at vdd=1.62`, sample 21 (schematic cells,
        extracted footer)

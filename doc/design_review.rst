@@ -291,7 +291,7 @@ read. Each case below was found there and repaired in the second cut.
      - Chain retimed and trimmed, the read wordline ended at SE, the sense input pair narrowed from 4 um to 2 um,
        the output latch's DLAT-gated devices halved, the register clock loads and the GCLK driver cut. The charge
        of each block before and after is in the README.
-     - The macro bench at tt (active_current), and the charge bench (tools/gen_charge_bench.py) at tt before and
+     - The macro bench at tt (active_current), and the charge bench (then tools/gen_charge_bench.py, now rgs/charge.py) at tt before and
        after.
    * - F3
      - read_access measured the timing chain: at tt all sixteen Q bits crossed half supply within 0.03 ps, the far
@@ -633,6 +633,153 @@ Found while building the test mode
        write_footer_release stays as it was.
      - The write and write_tm benches at every corner (row S2).
 
+Review of the charge budget
+---------------------------
+
+The supply-current budget of the plan was rewritten as charge a cycle by block, for the worse of two alternating
+patterns, after the extracted macro drew 418 uA. A reviewer worked cases through the rewritten budget, and each
+finding was put into the plan before the change was built (Plan of the leaner periphery).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A data-clock gate driven by the registered WE acts one cycle late. A write at edge k, a read at k+1 and a
+       write at k+2 load the data registers at k+1 and not at k+2, so every write stores the D of the read
+       before it.
+     - serious
+     - DCLK is GCLK gated by WE as the pins present it before the edge (TWE under TM). The enable is the WE
+       register's own master latch, open while GCLK is low (rgs_clkbuf and rgs_inreg).
+     - The macro bench's half B, in which every write follows a read of another word and every word is read back
+       after sleep, at every corner with two mismatch samples.
+   * - P2
+     - A second pattern with D toggling on every cycle makes every write carry the same word, and complementing
+       A on every cycle sends every read to one word.
+     - moderate
+     - Half B reads word w, then writes word 15 - w with the complement of the data just read.
+     - tools/gen_macro_bench.py and its test (test_half_b_flips_every_cell_and_address_bit). The macro bench
+       prints i_active_a_ua and i_active_b_ua and the row judges the larger.
+   * - P3
+     - The data-clock gate adds delay to the data registers' clock, and the hold time was not in the plan.
+     - serious
+     - The hold of 0.3 ns is in the datasheet's timing table, and the data clock is taken in the clock buffer
+       one gate after GCLK, as GCLKB was before.
+     - The macro bench flips A, D and WE to their complement 0.3 ns after every edge outside the alternating
+       window, at every corner; a register bench at ss (L5).
+   * - P4
+     - Q feeds the controller's compare, which would toggle on every read with TM low.
+     - minor
+     - The compare input is Q ANDed with the latched TM (rtl/rgs_bist.sv), static while TM is low.
+     - The macro bench adds the routed controller's current simulated with the bench's Q activity
+       (i_bist_active_ua).
+   * - P5
+     - The forced charge was given in two conventions.
+     - minor
+     - Each forced item a cycle in one convention (Plan of the leaner periphery, Charge budget).
+     - The charge bench on the extracted slices, by block, for both halves (README, Charge per cycle).
+
+Review of the leaner periphery plan
+-----------------------------------
+
+The plan of the leaner periphery was given with the specification to a reviewer who had no part in it, before the
+change was built. The reviewer worked a read after a write to the same word, TM entry through the same
+registers, SLEEP on either clock phase, the hold at the pins, and the first read after wake and after power-up on
+paper. L3 and L4 describe hazards that the controller's falling-edge clock and the mode latch already remove;
+they are listed with the runs that show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - In every write-then-read pair of both halves the write pulls low the same bitline that the next read
+       discharges, so a precharge too weak to restore the other line is never exercised.
+     - moderate
+     - After half B the macro bench writes word 2 with the data it holds and then reads word 1, which discharges
+       the opposite lines, and that read is counted.
+     - The macro bench at every corner; a read after an opposite write at ss on the drawn slice with the 0.5 um
+       precharge: BL was at 1.645 V (supply 1.62 V) when PRE_B rose, and the read's split at SE was 715.8 mV
+       against 707.5 mV for the same read after a read. Run: `signoff sim` of a copy of the configuration with
+       benches/read_after_write.sp added, `--corner ss --samples 0`, work tree.
+   * - L2
+     - The WE register and a separate gate latch both sample the WE/TWE multiplexer at the GCLK rise and can
+       disagree when the pin moves near the edge or TM switches the multiplexer.
+     - serious
+     - The data-clock enable is the WE register's own master latch (pin M of rgs_inreg), and every multiplexer
+       select stays on the one latched TM.
+     - rgs_core as built; write_tm at every corner and bist_cosim at tt and ss.
+   * - L3
+     - Controller outputs launched on the CLK rise would race the registers at ff.
+     - none
+     - Already removed: the controller is clocked on the falling edge (Review of the controller plan, T1 to T6).
+     - bist_flow at slow and fast (setup and hold slack).
+   * - L4
+     - An ungated SLEEP would cut GCLK and DCLK to a runt or make an edge in mid-cycle.
+     - none
+     - Already removed: SLEEP and TM pass the mode latch, open while CLK is low (R1), and DCLK is gated from GCLK.
+     - The R1 runs and the macro bench.
+   * - L5
+     - The hold is hardest where the clock's insertion delay is longest in absolute terms, at ss, not only at ff.
+     - serious
+     - DCLKB comes one gate and DCLK two after GCLK, the same as GCLKB and GCLKD before.
+     - The macro bench's flips 0.3 ns after every edge, at every corner. A scratch register bench, not kept, at
+       ss, 1.62 V, -40 C on the first trial's keepers (plain 1 um inverters): the latest flip still taken came
+       0.25 ns before the edge for an address register and 0.19 ns before it for a data register, 0.55 and
+       0.49 ns inside the hold. It was not repeated on the final keepers or at ff.
+   * - L6
+     - A gate latch powered up at 1 with CLK high.
+     - none
+     - DCLK can rise only with GCLK, and the enable is the WE register's master.
+     - The power-up bench at three corners.
+   * - L7
+     - The first read of half A depends on the read before the window.
+     - minor
+     - The test of the schedule checks that every counted read follows a read of its complement.
+     - test_expected_reads_follow_their_complement.
+   * - L8
+     - The budget's first-cut column was pattern A on the schematic, against a budget for B on the extracted slices,
+       and the controller's share was left at zero.
+     - minor
+     - The charge bench was run on the extracted slices for both halves before and after the change, and the
+       controller's share is printed apart by the macro bench.
+     - README, Charge per cycle.
+   * - L9
+     - A precharge return delayed only by a tap can still overlap the write driver at the far slice.
+     - serious
+     - The precharge returns only once WEN is low (the write term of the precharge gate is WE_R and d9 or WEN),
+       and the precharge is released from c2, two stages earlier than before, so that PRE_B is high before WEN
+       rises.
+     - The write bench with the enable and precharge edges measured (a copy of benches/write.sp) at fs, ss and
+       ff, work tree: WEN reaches 0.25 V 48, 59 and -20 ps after PRE_B reaches VDD - 0.25 V, where the hvt
+       precharge pfets are already off, and the precharge returns 0.49, 0.28 and 0.28 ns after WEN falls; write
+       times 0.271, 0.276 and 0.272 ns with no wrong bit.
+   * - L10
+     - Unclocked keepers make every register write ratioed; the worst case is a skewed corner, cold, with the
+       multiplexer in series.
+     - serious
+     - Each keeper is a minimum-width switching device in series with a minimum-width device held on, with a
+       1 um (pfet) or 4 um (nfet) channel. The hold inverter's pfet is 1.68/0.3 and the master gate's pfet
+       0.84 um.
+     - A scratch register bench, not kept, at fs and sf, 1.62 V, -40 and 125 C: 0 of 252 checks wrong at each.
+       The macro and power-up benches at every corner.
+   * - L11
+     - A dummy on a rail that shares diffusion with XL, XR or the tail would short that node.
+     - serious
+     - The amplifier is redrawn as one nfet strip without dummies; each input gate sits between two latch gates
+       at the same pitch.
+     - LVS of rgs_column and the sense bench.
+
 Planted faults
 --------------
 
@@ -649,10 +796,11 @@ passing item into a failing one in the clean-clone run named in the README's res
    * - column_layout_open_blb_precharge
      - LVS of rgs_column
      - The bitline via lands on the wrong line and BLB loses its precharge.
-   * - timing_wen_tap
+   * - timing_wen_polarity
      - write_time of rgs_column
-     - WEN taken from the odd tap before c6 is high only while CLK is low, so the write drivers stop before the
-       wordline.
+     - The write-enable gate takes werb in place of WE_R, so the write drivers fire in reads and never in writes.
+       It replaces timing_wen_tap (WEN from c5 in place of c6), which the precharge that now waits for WEN low
+       turned into a late but working write: 0.315 ns and no wrong bit at tt on the write bench.
    * - sense_input_narrow
      - sense_offset of riegroundsram
      - The sense amplifier's BL input device drawn 1 um wide instead of 2 um. Transistors at tt, 40 samples:

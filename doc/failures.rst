@@ -234,7 +234,7 @@ DLAT 0.08 ns later at tt, 0.06 ns at ff, 0.11 ns at fs and 0.14 ns at ss, and re
 The active current of the first cut
 ------------------------------------
 
-The macro bench gave 462.6 uA at tt against the 300 uA limit. The charge bench (tools/gen_charge_bench.py: the
+The macro bench gave 462.6 uA at tt against the 300 uA limit. The charge bench (then tools/gen_charge_bench.py, now rgs/charge.py: the
 macro bench's first 655 ns, a 0.5 ns largest step, each block on its own supply) gave the same figure, 462.57 uA,
 and the charge of each block a cycle (README, Charge per cycle): the timing chain 1.06 pC, the output latches with
 their Q loads 0.80 pC, the registers 0.73 pC, the precharge 0.69 pC and the sense amplifiers 0.68 pC of 4.63 pC.
@@ -248,16 +248,32 @@ bit. With the drawn slice's 20 fF on each bitline the charge bench gives 360.4 u
 extracted slices 415.1 uA in the clean-clone CI run of commit 9a2db16 (418.3 uA in that of commit 9362bf4, after the
 longer read wordline of the crossing repairs). The row is still missed (pending list).
 
-What is left is mostly loads that every cycle of this architecture drives. Of the 3.60 pC a cycle in the charge
-bench with the bitline wire, the Q pins take about 0.65 pC (sixteen 45 fF loads toggling on every read, every other
-cycle) and the bitlines about 0.7 pC (one bitline of each slice swung fully by every write), so the data path
-alone is about 135 uA. The clocked periphery (timing chain and control drivers, clock gate, GCLK and register
-clock, registers, sense amplifiers, decoders and footers) draws the other 2.2 pC, and the rest of the drawn
-slice's wiring and dummy capacitance adds about 0.55 pC. Meeting 300 uA with a margin of 10% on the extracted slices leaves about
-0.8 pC for that periphery, 60% less than now. No single block holds that much: it takes a register with half
-the clocked devices, a chain with fewer and longer stages, a sense amplifier whose internal nodes do not both
-discharge on every read, and a slice drawn for lower capacitance with its amplifier's dummies tied to the rails,
-which together are a redesign of the column and the control rather than a resizing.
+What is left is mostly loads that every cycle of this architecture drives. The forced part of the charge was first
+put at about 1.35 pC a cycle (0.65 pC for the Q pins and 0.7 pC for the bitlines), which counted each Q pin as
+charged on every read. Corrected, each Q pin rises on every other read and reads come every other cycle, so the
+Q pins take 16 x 44 fF x 1.8 V / 4 = 0.32 pC a cycle, the writes' bitlines 16 x 30 fF x 1.8 V / 2 = 0.43 pC (one
+line of each pair swings fully in a write) and the reads' bitlines about 0.05 pC, about 0.8 pC in all. Meeting
+300 uA with a margin of 10% on the extracted slices then leaves about 1.9 pC a cycle for the rest of the macro,
+against the 3.4 pC that it drew: the clocked periphery (timing chain and control drivers, clock gate, GCLK and
+register clock, registers, sense amplifiers, decoders and footers) and the drawn slice's wiring and dummy
+capacitance. No single block holds that much. It takes data registers that are not clocked in reads, registers
+with half the clocked devices, control drivers sized to smaller loads, and a sense amplifier drawn with its
+internal nodes near their schematic capacitance and its dummies on the rails (Plan of the leaner periphery).
+
+The leaner periphery
+--------------------
+
+With the data registers on their own clock, unclocked register keepers, the sense amplifier redrawn without
+dummies, a 0.5 um precharge, 1 um write-driver stacks and the control drivers resized, the charge bench on the
+extracted slices at tt gave 343.1 uA for half A and 373.1 uA for half B, against 415.6 and 440.2 uA for the
+first cut with the same sequence (README, Charge per cycle). The row is still missed by about 76 uA. The
+registers rose from 0.44 to 0.54 pC a cycle in half B, because their charge is the data toggling through the
+multiplexer, the hold inverter and the master, and the keepers needed wider write paths. The timing chain's
+charge is mostly its loads (PRE_B 0.17 pC, WLEN 0.12, SE 0.11, WEN 0.09) and its long-channel delay stages
+(0.11). What is left is a register that does not ripple every pin change through its master, a chain with fewer
+and lighter delay stages, and a sense amplifier whose precharge and tail do not conduct together at SE's edges.
+Runs: `signoff sim build/NAME/NAME.toml charge --corner tt --samples 0` after `python3 -m rgs.charge
+--configuration build/NAME`, work tree, before and after the change.
 
 The cost of CI
 --------------
@@ -458,3 +474,46 @@ TM low, because CLK toggles its TM latch, the clock gate's own latch and the inv
 sleep current at ff rises from 0.31 uA to about 3.8 uA. The 5 uA row is met and the 2 uA stretch row is missed. A
 gate that holds the controller's clock input low while TM is low would remove most of it, but TM may change while
 CLK is high, so such a gate must not pass a runt edge; it needs its own review and is not built.
+
+Keepers that a cold register could not overdrive
+------------------------------------------------
+
+The first unclocked keepers of rgs_inreg were plain minimum-width inverters with a 1 um channel. At tt and -40 C
+the register bench had 160 of 252 checks wrong, and the access bench at ss read row 14 twice because AR0 never
+took its 1: the keeper's nfet beat the hvt pfets of the hold inverter and the transmission gate, and at fs,
+-40 C, 1.62 V the write failed outright. Each keeper is now a minimum-width switching device with a 0.15 um channel
+in series with a minimum-width device held on (1 um pfet, 4 um nfet), and the hold inverter's pfet and the master
+gate's pfet are twice as wide. The register bench then had 0 of 252 checks wrong at fs and sf, -40 and 125 C. Runs:
+a scratch register bench (all 21 registers with rgs_clkbuf, rgs_timing and the control wires), work tree.
+
+Write enable gated on the precharge
+-----------------------------------
+
+Holding WEN until PRE_B was high removed the overlap of precharge and write driver at the start of a write, but
+with a narrower PRE_B driver behind a four-input gate the write time reached 0.712 ns at fs and 0.951 ns at ss.
+The gate was removed; the precharge is released from c2 instead of c4, two stages earlier, so PRE_B is high before
+WEN rises. Runs: the write bench with the enable and precharge edges measured, at fs, ss and ff, work tree.
+
+A poly pad across the amplifier strip
+-------------------------------------
+
+The first drawing of the sense amplifier as one nfet strip left a poly pad joining the BLB input gate to the
+SET_B latch gate, and LVS reported BLB shorted to SET_B. The pad was removed. Run: `signoff run` on a copy of the
+slice's configuration, work tree.
+
+Narrower latch nfets in the sense amplifier
+-------------------------------------------
+
+The cross-coupled nfets of the sense amplifier at 1/0.3 in place of 2/0.3 gave a sigma of 19.4 mV and a 3-sigma
+span of -65.0 to +51.4 mV on the 40-sample sense bench at tt, past the 50 mV row, so they stay at 2/0.3. Run:
+`signoff sim` of a copy of the configuration, bench sense, `--corner tt`, schematic amplifier.
+
+An output latch that the model's deck started the wrong way
+-----------------------------------------------------------
+
+At the fast-cold-high crossing (ff, -40 C, 1.98 V) the access command stopped in its model step: the output
+latch of the model's sense deck settled with Q high at the operating point despite its nodeset, so Q never rose
+after DLAT and the output delay had no value. The narrower DLAT-gated devices of the output latch changed which
+state the operating point found. The deck now sets the latch by .ic, which holds through the operating point.
+Run: `python3 tools/run_crossings.py signoff/riegroundsram.toml access t_access_ns split_mv sense_to_dlat_ns`,
+work tree, and the model's sense deck at that crossing by hand.

@@ -173,23 +173,22 @@ proc precharge {} {
     global axis bl_x blb_x vdd_x width
 
     # equalizer
-    rect pdiff 0.995 0.60 2.435 1.10
+    rect pdiff 0.995 0.64 2.435 1.06
     rect poly 1.64 0.115 1.79 1.325
-    rect pfethvt 1.64 0.60 1.79 1.10
+    rect pfethvt 1.64 0.64 1.79 1.06
     foreach x [list $bl_x $blb_x] {
         cut pdiffc $x 0.85
     }
 
     # precharge pair
-    rect pdiff 0.995 1.40 2.435 2.40
+    rect pdiff 0.995 1.65 2.435 2.15
     rect poly 1.35 1.175 2.08 1.325
     foreach x {1.35 1.93} {
-        rect poly $x 1.175 [expr {$x + 0.15}] 2.53
-        rect pfethvt $x 1.40 [expr {$x + 0.15}] 2.40
+        rect poly $x 1.175 [expr {$x + 0.15}] 2.28
+        rect pfethvt $x 1.65 [expr {$x + 0.15}] 2.15
     }
     foreach x [list $bl_x $axis $blb_x] {
-        cut pdiffc $x 1.73
-        cut pdiffc $x 2.07
+        cut pdiffc $x 1.90
     }
 
     # bitlines down to the equalizer, up to metal2
@@ -200,7 +199,7 @@ proc precharge {} {
     }
 
     # supply
-    rect li [expr {$axis - 0.085}] 1.565 [expr {$axis + 0.085}] 2.235
+    rect li [expr {$axis - 0.085}] 1.735 [expr {$axis + 0.085}] 2.235
     cut mcon $axis 2.07
     rect metal1 0 1.925 $width 2.215
     ntap_column 0.60 2.29 {0.85 1.19 1.53 2.07} {2.07}
@@ -257,17 +256,21 @@ proc write_driver {} {
     ptap_contact 2.04
 
     # stacks: BL, WEN, DB, VSS, D, WEN, BLB
-    rect ndiff 0.77 3.03 2.66 5.03
-    rect poly 1.055 2.90 1.205 5.16
+    rect ndiff 0.77 4.03 2.66 5.03
+    rect poly 1.055 3.90 1.205 5.16
     rect poly 1.415 2.36 1.565 5.16
-    rect poly 2.225 2.90 2.375 5.16
-    set contacts {3.35 3.69 4.03 4.37 4.71}
+    rect poly 2.225 3.90 2.375 5.16
     foreach x [list 0.915 $axis 2.515] {
-        foreach y $contacts {
+        foreach y {4.37 4.71} {
             cut ndiffc $x $y
         }
-        rect li [expr {$x - 0.085}] 3.185 [expr {$x + 0.085}] 4.875
     }
+    foreach x {0.915 2.515} {
+        rect li [expr {$x - 0.085}] 4.205 [expr {$x + 0.085}] 4.875
+    }
+
+    # the source row drops to the VSS strap in local interconnect, clear of the bitline straps
+    rect li [expr {$axis - 0.085}] 3.185 [expr {$axis + 0.085}] 4.875
     foreach {contact line} [list 0.915 $bl_x 2.515 $blb_x] {
         cut mcon $contact 4.71
         rect metal1 [expr {min($contact, $line) - 0.16}] 4.58 [expr {max($contact, $line) + 0.16}] 4.84
@@ -287,99 +290,6 @@ proc write_driver {} {
     cut mcon $axis 5.535
     rect metal1 0 5.39 $width 5.68
     tag WEN metal1 [expr {$width / 2}] 5.535
-}
-
-# sense amplifier pieces
-
-# one strip of the input pair: dummy, A, B, dummy from the bottom, A on BL, 1 um fingers
-proc input_strip {} {
-    global xl_x xr_x bl_x blb_x axis
-    rect ndiff 0.715 0 1.715 3.41
-    set rows {0.145 0.925 1.705 2.485 3.265}
-    foreach y $rows {
-        foreach x {0.865 1.205 1.545} {
-            cut ndiffc $x $y
-        }
-    }
-
-    # gates: dummies tied to their own drains, A and B contacted at opposite ends
-    rect poly 0.305 0.285 2.845 0.785
-    rect poly 0.305 1.065 2.845 1.565
-    rect poly 0.585 1.845 3.125 2.345
-    rect poly 0.585 2.625 3.125 3.125
-    foreach {x y} {0.44 0.535 0.44 1.315 2.99 2.095 2.99 2.875} {
-        cut pc $x $y
-    }
-
-    # rows in local interconnect
-    rect li 0.355 0.06 2.73 0.23
-    rect li 0.355 0.84 2.73 1.01
-    rect li 0.355 0.06 0.525 1.01
-    rect li 0.70 1.62 2.73 1.79
-    rect li 0.70 2.40 3.075 2.57
-    rect li 0.70 3.18 3.075 3.35
-    rect li 2.905 2.40 3.075 3.35
-    rect li 0.275 1.23 0.605 1.40
-    rect li 2.825 2.01 3.155 2.18
-
-    # drains and tail up to metal2
-    cut mcon 0.865 0.145
-    rect metal1 0.565 0.015 1.01 0.275
-    via12 $xl_x 0.145
-    cut mcon 1.715 1.705
-    via12 $axis 1.705
-    cut mcon 2.565 3.265
-    rect metal1 2.42 3.135 2.865 3.395
-    via12 $xr_x 3.265
-
-    # gates to the bitlines
-    cut mcon 0.44 1.315
-    rect metal1 0.295 1.185 1.30 1.445
-    via12 $bl_x 1.315
-    cut mcon 2.99 2.095
-    rect metal1 2.13 1.965 3.135 2.225
-    via12 $blb_x 2.095
-}
-
-# one finger of the latch pair (source XL, drain SET_B, gate RST_B) with a dummy at each end
-proc latch_island {} {
-    global xl_x bl_x blb_x
-    rect ndiff 1.215 0 2.215 2.03
-    foreach y {0.145 0.725 1.305 1.885} {
-        cut ndiffc 1.545 $y
-        cut ndiffc 1.885 $y
-    }
-    rect poly 0.805 0.285 2.345 0.585
-    rect poly 1.085 0.865 2.625 1.165
-    rect poly 0.805 1.445 2.345 1.745
-    rect poly 0.805 0.27 1.075 0.60
-    rect poly 0.805 1.43 1.075 1.76
-    rect poly 2.355 0.85 2.625 1.18
-    cut pc 0.94 0.435
-    cut pc 0.94 1.595
-    cut pc 2.49 1.015
-
-    # source rows with their dummy
-    rect li 0.855 0.06 2.05 0.23
-    rect li 0.855 0.64 2.05 0.81
-    rect li 0.855 0.06 1.025 0.81
-    cut mcon 0.94 0.145
-    rect metal1 0.565 0.015 1.085 0.275
-    via12 $xl_x 0.145
-
-    # drain rows with their dummy
-    rect li 0.855 1.22 2.05 1.39
-    rect li 0.855 1.80 2.05 1.97
-    rect li 0.855 1.22 1.025 1.97
-    cut mcon 0.94 1.885
-    rect metal1 0.795 1.755 1.30 2.015
-    via12 $bl_x 1.885
-
-    # gate from the other side
-    rect li 2.405 0.85 2.575 1.18
-    cut mcon 2.49 1.015
-    rect metal1 2.13 0.885 2.635 1.145
-    via12 $blb_x 1.015
 }
 
 # pfets of the amplifier and its tail nfet
@@ -421,12 +331,12 @@ proc sense_bottom {} {
     via12 $blb_x 2.02
 
     # precharge of the outputs and of the latch sources, gates on SE
-    rect pdiff 0.995 2.53 2.435 3.03
-    rect pdiff 0.995 3.60 2.435 4.10
+    rect pdiff 0.995 2.57 2.435 2.99
+    rect pdiff 0.995 3.64 2.435 4.06
     foreach x [list $left $right] {
-        rect poly $x 2.40 [expr {$x + 0.15}] 4.36
-        rect pfethvt $x 2.53 [expr {$x + 0.15}] 3.03
-        rect pfethvt $x 3.60 [expr {$x + 0.15}] 4.10
+        rect poly $x 2.44 [expr {$x + 0.15}] 4.36
+        rect pfethvt $x 2.57 [expr {$x + 0.15}] 2.99
+        rect pfethvt $x 3.64 [expr {$x + 0.15}] 4.06
     }
     foreach x [list $bl_x $axis $blb_x] {
         cut pdiffc $x 2.78
@@ -478,51 +388,99 @@ proc sense_bottom {} {
         rect metal1 0.05 0.005 1.69 0.265
         ptap_contact 0.135
         rect li 1.38 0.50 2.05 0.67
-        cut mcon $axis 0.585
-        via12 $axis 0.585
     }
+}
+
+# latch and input nfets in one strip across the slice, gates vertical:
+# SET_B | RST_B gate | XL | BL gate | TAIL | BLB gate | XR | SET_B gate | RST_B
+# The input gates sit between the latch gates at one pitch, so the strip carries no dummy devices: a dummy
+# would share a row with SET_B or RST_B and load it, and XL, XR and TAIL are rows shared by two real devices.
+proc sense_stack {} {
+    global axis xl_x xr_x bl_x blb_x
+
+    set bottom 6.33
+    set top 8.33
+    rect ndiff 0.21 $bottom 3.22 $top
+
+    # latch gates, contacted below the strip
+    rect poly 0.495 5.365 0.795 [expr {$top + 0.13}]
+    rect poly 2.635 5.885 2.935 [expr {$top + 0.13}]
+    cut pc 0.645 5.53
+    cut pc 2.785 6.05
+    rect li 0.56 5.365 0.73 5.695
+    rect li 2.70 5.885 2.87 6.215
+    cut mcon 0.645 5.53
+    cut mcon 2.785 6.05
+
+    # input gates, contacted above the strip on the bitlines
+    foreach {x line} [list 1.075 $bl_x 1.855 $blb_x] {
+        set centre [expr {$x + 0.25}]
+        rect poly $x [expr {$bottom - 0.13}] [expr {$x + 0.5}] 8.775
+        cut pc $centre 8.61
+        rect li [expr {$centre - 0.085}] 8.445 [expr {$centre + 0.085}] 8.775
+        cut mcon $centre 8.61
+        rect metal1 [expr {min($centre, $line) - 0.16}] 8.48 [expr {max($centre, $line) + 0.16}] 8.74
+        via12 $line 8.61
+    }
+
+    # outer rows, SET_B and RST_B
+    foreach x {0.355 3.075} {
+        foreach y {6.55 7.33 8.08} {
+            cut ndiffc $x $y
+        }
+        rect li [expr {$x - 0.085}] 6.385 [expr {$x + 0.085}] 8.245
+        cut mcon $x 6.55
+    }
+    rect metal1 0.21 6.42 [expr {$bl_x + 0.16}] 6.68
+    via12 $bl_x 6.55
+    rect metal1 [expr {$blb_x - 0.16}] 6.42 3.22 6.68
+    via12 $blb_x 6.55
+
+    # cross connections below the strip: RST_B gate, then SET_B gate
+    rect metal1 0.50 5.40 [expr {$blb_x + 0.16}] 5.66
+    via12 $blb_x 5.53
+    rect metal1 [expr {$bl_x - 0.16}] 5.92 2.93 6.18
+    via12 $bl_x 6.05
+
+    # XL and XR, one contact each to keep the shared rows small
+    foreach {x line} [list 0.935 $xl_x 2.495 $xr_x] {
+        cut ndiffc $x 7.83
+        rect li [expr {$x - 0.085}] 7.665 [expr {$x + 0.085}] 7.995
+        cut mcon $x 7.83
+        rect metal1 [expr {min($x, $line) - 0.16}] 7.70 [expr {max($x, $line) + 0.16}] 7.96
+        via12 $line 7.83
+    }
+
+    # TAIL down to the tail nfet in local interconnect
+    foreach y {6.58 7.33 8.08} {
+        cut ndiffc $axis $y
+    }
+    rect li [expr {$axis - 0.085}] 5.20 [expr {$axis + 0.085}] 8.245
 }
 
 proc sense_amp {} {
     global axis xl_x xr_x bl_x blb_x
 
     sense_bottom
+    sense_stack
+    ptap_column 4.55 5.20
 
-    # latch pair, common centroid A B B A from the bottom
-    set latch_y 5.69
-    set pitch 2.30
-    frame 0 $latch_y 1 1 { latch_island }
-    frame [expr {2 * $axis}] [expr {$latch_y + $pitch}] -1 1 { latch_island }
-    frame [expr {2 * $axis}] [expr {$latch_y + 2 * $pitch}] -1 1 { latch_island }
-    frame 0 [expr {$latch_y + 3 * $pitch}] 1 1 { latch_island }
-    set latch_top [expr {$latch_y + 3 * $pitch + 2.03}]
-    ptap_column 4.55 $latch_top
-    ptap_contact [expr {$latch_y + $pitch - 0.135}]
-    ptap_contact [expr {$latch_y + 2 * $pitch - 0.135}]
-
-    # input pair, common centroid in two strips
-    set lower [expr {$latch_top + 0.30}]
-    set upper [expr {$lower + 3.68}]
-    frame 0 $lower 1 1 { input_strip }
-    frame [expr {2 * $axis}] $upper -1 1 { input_strip }
-
-    # vertical nets of the amplifier
-    set top [expr {$upper + 3.41}]
+    # vertical nets of the amplifier, at minimum width between their via landings
+    # XL runs beside SET_B and XR beside RST_B for about 3 um, so the narrow lines also cut the coupling
     foreach x [list $xl_x $xr_x] {
-        rect metal2 [expr {$x - 0.13}] 3.69 [expr {$x + 0.13}] [expr {$upper + 3.425}]
+        rect metal2 [expr {$x - 0.07}] 3.69 [expr {$x + 0.07}] 7.99
     }
-    rect metal2 [expr {$axis - 0.13}] 5.125 [expr {$axis + 0.13}] [expr {$upper + 1.865}]
     foreach x [list $bl_x $blb_x] {
-        rect metal2 [expr {$x - 0.13}] 0.22 [expr {$x + 0.13}] [expr {$latch_top - 0.13}]
+        rect metal2 [expr {$x - 0.07}] 0.22 [expr {$x + 0.07}] 6.71
     }
     tag SET_B metal2 $bl_x 0.40
     tag RST_B metal2 $blb_x 0.40
-    return [list [expr {$lower + 1.155}] $top]
+    return [list 8.45 8.80]
 }
 
 # bottom to top: sense amplifier, write driver, precharge, cells
 lassign [sense_amp] bitline_end sense_top
-set driver_y [expr {$sense_top + 0.25}]
+set driver_y [expr {$sense_top + 0.40}]
 frame 0 $driver_y 1 1 { write_driver }
 set precharge_y [expr {$driver_y + 5.80}]
 frame 0 $precharge_y 1 1 { precharge }
@@ -556,8 +514,9 @@ for {set pair 0} {$pair < 8} {incr pair} {
 }
 
 # bitlines from the far cell to the sense amplifier, supplies over the whole slice
+# bitlines at minimum width between their via landings, which keeps their area capacitance to the rails down
 foreach x [list $bl_x $blb_x] {
-    rect metal2 [expr {$x - 0.13}] $bitline_end [expr {$x + 0.13}] [expr {$array_top + 0.16}]
+    rect metal2 [expr {$x - 0.07}] $bitline_end [expr {$x + 0.07}] [expr {$array_top + 0.16}]
 }
 foreach x [list $vss_x $vdd_x] {
     rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$array_top + 0.16}]

@@ -18,7 +18,7 @@ READS = "benches/macro_reads.csv"
 # the routed controller as the Makefile builds it from the flow
 CONTROLLER = ROOT / "build/bist_flow/flow/rgs_bist.spice"
 # figures of the deck that the rows and the datasheet read; the currents come back with the controller added
-PRINTED = ["i_active_ua", "i_sleep_ua", "i_sleep_entry_ua", "vg_sleep_min_mv", "vg_sleep_max_mv", "vg_write_mv",
+PRINTED = ["i_active_a_ua", "i_active_b_ua", "i_sleep_ua", "i_sleep_entry_ua", "vg_sleep_min_mv", "vg_sleep_max_mv", "vg_write_mv",
            "time_points"]
 
 
@@ -36,14 +36,22 @@ def expand_root(lines):
 
 
 def with_controller(found, controller):
-    """The macro's own currents, the controller's, and their sums as the macro's pins see them."""
+    """The macro's own currents, the controller's, and their sums as the macro's pins see them.
+
+    Each half of the alternating window gets the controller's share; the row judges the larger half.
+    """
     active, sleep = controller["active"], controller["sleep"]
+    half_a = found["i_active_a_ua"] + active
+    half_b = found["i_active_b_ua"] + active
     return {
-        "i_active_core_ua": found["i_active_ua"],
+        "i_active_core_a_ua": found["i_active_a_ua"],
+        "i_active_core_b_ua": found["i_active_b_ua"],
         "i_sleep_core_ua": found["i_sleep_ua"],
         "i_bist_active_ua": active,
         "i_bist_sleep_ua": sleep,
-        "i_active_ua": found["i_active_ua"] + active,
+        "i_active_a_ua": half_a,
+        "i_active_b_ua": half_b,
+        "i_active_ua": max(half_a, half_b),
         "i_sleep_ua": found["i_sleep_ua"] + sleep,
     }
 

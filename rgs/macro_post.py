@@ -10,7 +10,7 @@ from rgs.waveform import WaveformError, crossings, read_table, sample
 BITS = 16
 STROBE = 4.0e-9
 COUNTED = {
-    "errors": ("wake", "retention", "function"),
+    "errors": ("wake", "retention", "function", "enter_sleep"),
     "sleep_errors": ("wake", "retention"),
     "wake_errors": ("wake",),
 }

@@ -42,7 +42,13 @@ def test_wake_group_alone(tmp_path):
 
 def test_unchecked_reads_count_nowhere(tmp_path):
     table = read_table(write_table(tmp_path / "q.txt", [0, 10e-9], [0x0000, 0x0000]))
-    assert count(table, [(5e-9, 0xFFFF, ""), (15e-9, 0xFFFF, "enter_sleep")], VDD)["errors"] == 0
+    assert count(table, [(5e-9, 0xFFFF, ""), (15e-9, 0x0000, "enter_sleep")], VDD)["errors"] == 0
+
+
+def test_last_read_before_sleep_counts_in_errors_only(tmp_path):
+    table = read_table(write_table(tmp_path / "q.txt", [0], [0x0000]))
+    figures = count(table, [(5e-9, 0x0003, "enter_sleep")], VDD)
+    assert (figures["errors"], figures["sleep_errors"], figures["wake_errors"]) == (2, 0, 0)
 
 
 def test_threshold_is_half_supply(tmp_path):
@@ -117,8 +123,31 @@ def test_committed_netlists_match_their_generators():
 def test_expected_reads_follow_their_complement():
     reads = read_expectations(ROOT / "benches/macro_reads.csv")
     for (_, before, _), (_, data, group) in zip(reads, reads[1:]):
-        if group in ("wake", "retention", "function"):
+        if group in ("wake", "retention", "function", "enter_sleep"):
             assert data == before ^ 0xFFFF
+
+
+def test_half_b_flips_every_cell_and_address_bit():
+    sys.path.insert(0, str(ROOT / "tools"))
+    from gen_macro_bench import CHECKERBOARD, MASK, PRESET, schedule
+
+    memory = list(PRESET)
+    halves = {"active_a": [], "active_b": []}
+    last_read = None
+    for kind, address, data, group in schedule():
+        if kind == "read":
+            assert data == memory[address]
+            last_read = (address, data)
+        elif kind == "write":
+            if group == "active_b":
+                assert data == last_read[1] ^ MASK
+                assert address ^ last_read[0] == 0xF
+                assert memory[address] ^ data == MASK
+            if group in halves:
+                halves[group].append(address)
+            memory[address] = data
+    assert len(halves["active_a"]) == len(halves["active_b"]) == 8
+    assert memory == CHECKERBOARD
 
 
 def ramp_table(path, edges):

@@ -32,12 +32,24 @@ def schedule():
     ops = [("read", word, PRESET[word], "wake" if word == 0 else "retention") for word in range(WORDS)]
     ops += [("write", word, CHECKERBOARD[word], "") for word in range(WORDS)]
     ops.append(("read", 1, CHECKERBOARD[1], ""))
-    for word in range(WORDS):
+
+    # half a: each word read, then its inverse written to it
+    for word in range(WORDS // 2):
         ops.append(("read", word, CHECKERBOARD[word], "function"))
-        ops.append(("write", word, CHECKERBOARD[word] ^ MASK, "active"))
-    ops.append(("read", 1, CHECKERBOARD[1] ^ MASK, "enter_sleep"))
+        ops.append(("write", word, CHECKERBOARD[word] ^ MASK, "active_a"))
+
+    # half b: every address bit, every cell of the written word and every Q bit change
+    for word in range(WORDS // 2, WORDS):
+        ops.append(("read", word, CHECKERBOARD[word], "function"))
+        ops.append(("write", WORDS - 1 - word, CHECKERBOARD[word] ^ MASK, "active_b"))
+
+    # every word holds its checkerboard again; each read still follows a read of its complement, and the last
+    # read before sleep discharges the bitlines opposite to those that the write before it pulled low
+    ops.append(("read", 0, CHECKERBOARD[0], "function"))
+    ops.append(("write", 2, CHECKERBOARD[2], ""))
+    ops.append(("read", 1, CHECKERBOARD[1], "enter_sleep"))
     ops.append(("sleep", 0, 0, ""))
-    ops += [("read", word, CHECKERBOARD[word] ^ MASK, "wake" if word == 0 else "retention") for word in range(WORDS)]
+    ops += [("read", word, CHECKERBOARD[word], "wake" if word == 0 else "retention") for word in range(WORDS)]
     return ops
 
 
@@ -115,16 +127,16 @@ def build():
         rises.append((time, kind, address))
         if group == "enter_sleep":
             waves.set("sleep", time + HOLD, 1)
-        elif group not in ("function", "active"):
+        elif group not in ("function", "active_a", "active_b"):
             # the hold check stays out of the active-current window, where it would double the input activity
             drive({name: 1 - level for name, level in values.items()}, time + HOLD)
         if kind == "read":
             reads.append((round(time + STROBE, 4), address, data, group))
         if kind == "write":
             held = data
-        if group == "active":
-            marks.setdefault("active_start", time - PERIOD)
-            marks["active_end"] = time + PERIOD
+        if group.startswith("active"):
+            marks.setdefault(group + "_start", time - PERIOD)
+            marks[group + "_end"] = time + PERIOD
         time += PERIOD
     marks["stop"] = time
     return waves, reads, rises, marks
@@ -162,8 +174,9 @@ def stimulus(waves, marks, rises):
     for name in waves.points:
         out.append(waves.spice(name))
 
+    # the fabric's cells on the q pins take their own supply, so that vvdd is the macro's alone
     out += ["", "* q loads"]
-    out += [f"xqload{bit} q{bit} vdd rgs_q_load" for bit in range(BITS)]
+    out += [f"xqload{bit} q{bit} vload rgs_q_load" for bit in range(BITS)]
 
     out += ["", "* settled sleep state: the preset pattern in every cell, q holding the complement of word 0"]
     out += preset_switches([(node, "vdd") for node in preset_high_nodes(core, PRESET[0] ^ MASK)])
@@ -178,14 +191,17 @@ def control(marks, rises):
     core = "xmacro.xcore"
     out = [".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points", "set xtrtol=7", f"tran {TSTEP}n {marks['stop']:.4f}n"]
     out.append("* supply currents")
-    out.append(f"meas tran i_active avg i(vvdd) from={marks['active_start']:.4f}n to={marks['active_end']:.4f}n")
+    for half in ("a", "b"):
+        out.append(f"meas tran i_active_{half} avg i(vvdd) from={marks[f'active_{half}_start']:.4f}n "
+                   f"to={marks[f'active_{half}_end']:.4f}n")
     out.append(f"meas tran i_sleep avg i(vvdd) from={marks['running_start']:.4f}n to={marks['running_end']:.4f}n")
     out.append(f"meas tran i_sleep_entry avg i(vvdd) from={marks['wake'] - 1.0 - RUNNING_IN_SLEEP * PERIOD:.4f}n "
                f"to={marks['wake'] - 1.0:.4f}n")
-    out.append("let i_active_ua = -i_active * 1e6")
+    out.append("let i_active_a_ua = -i_active_a * 1e6")
+    out.append("let i_active_b_ua = -i_active_b * 1e6")
     out.append("let i_sleep_ua = -i_sleep * 1e6")
     out.append("let i_sleep_entry_ua = -i_sleep_entry * 1e6")
-    out.append("print i_active_ua i_sleep_ua i_sleep_entry_ua")
+    out.append("print i_active_a_ua i_active_b_ua i_sleep_ua i_sleep_entry_ua")
 
     out.append("* virtual grounds: settled sleep level, 1 ns before each wake, and during an all-bit write")
     out.append(f"let vg_dc_all = vector({WORDS})")
@@ -223,7 +239,7 @@ def deck(marks, rises):
     out += [f".include spice/{name}.spice" for name in
             ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
     out += [".include benches/q_load.spice", ".include benches/macro_stimulus.spice", "",
-            ".option klu gmin=1e-15 noopiter", "", "vvdd vdd 0 {vdd}",
+            ".option klu gmin=1e-15 noopiter", "", "vvdd vdd 0 {vdd}", "vvload vload 0 {vdd}",
             "xmacro vdd 0 clk sleep tm we " + " ".join(f"a{bit}" for bit in range(4)),
             "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
             "+ " + " ".join(f"q{bit}" for bit in range(BITS)) + " bist_done bist_pass rgs_macro", ""]

@@ -41,7 +41,7 @@ def main():
     wordlines = " ".join(f"wl{column}" for column in range(COLUMNS))
     grounds = " ".join(f"vg{column}" for column in range(COLUMNS))
     out.append(f"xrow_wires wld {wordlines} vgf {grounds} 0 rgs_row_wires")
-    out += ["cloads pre_b 0 80f", "cloadw wen 0 100f", "", "* data of every slice through 50 ohm"]
+    out += ["cloads pre_b 0 45f", "cloadw wen 0 50f", "", "* data of every slice through 50 ohm"]
     for column in range(COLUMNS):
         level = (INITIAL >> column) & 1
         points = [f"0 {{{level}*vdd}}"]

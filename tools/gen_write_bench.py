@@ -137,7 +137,7 @@ def circuit(overlap, test_mode=False):
     wl = " ".join(f"wl{column}" for column in range(COLUMNS))
     vg = " ".join(f"vg{column}" for column in range(COLUMNS))
     out.append(f"xrow_wires wld {wl} vgf {vg} 0 rgs_row_wires")
-    out += ["cloads pre_b 0 80f", "cloadw wen 0 100f", ""]
+    out += ["cloads pre_b 0 45f", "cloadw wen 0 50f", ""]
 
     out.append("* the far slice whole, the written row last on the bitline, the other rows' footers on")
     wordlines = " ".join(f"wl{FAR}" if row == WRITTEN_ROW else "0" for row in range(ROWS))

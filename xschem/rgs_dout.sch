@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=M1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 lab=DLAT}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l3 lab=VDD}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l25 lab=SET_B}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l26 lab=SET_M}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M8 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l29 lab=DLAT_B}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l30 lab=SET_M}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l31 lab=VSS}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l49 lab=RST_B}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l50 lab=RESET_M}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M14 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l53 lab=DLAT_B}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l54 lab=RESET_M}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l55 lab=VSS}

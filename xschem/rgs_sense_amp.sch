@@ -34,22 +34,22 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l21 lab=SET_B}
 C {devices/lab_pin.sym} 220 -430 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 220 -370 0 0 {name=l24 lab=RST_B}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -400 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -400 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l25 lab=SE}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l28 lab=SET_B}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -400 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -400 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l29 lab=SE}
 C {devices/lab_pin.sym} 620 -430 0 0 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l32 lab=RST_B}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -200 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l33 lab=SE}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l36 lab=XL}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -200 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l37 lab=SE}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l39 lab=VDD}

@@ -160,33 +160,39 @@ to the last digit.
 
 ## Charge per cycle
 
-Charge drawn in one cycle of the macro bench's active window (alternating reads and inverse writes of the
-checkerboard at 100 MHz, every Q bit toggling) by each block, at tt, from the charge bench (tools/gen_charge_bench.py:
-the macro bench up to the end of its active window at a 0.5 ns step, each block on its own supply source, schematic).
-The first cut had its estimated 12 fF of bitline wire; this cut's runs put the drawn slice's 20 fF on each bitline.
-The last column is the run of commit 9362bf4's work tree (`python3 tools/gen_charge_bench.py build/charge6 0.5` and
-`signoff sim build/charge6/charge.toml charge --corner tt --samples 0`).
+Charge drawn in one cycle by each block over the two halves of the macro bench's alternating window, at tt, on
+the extracted slices, from the charge bench (rgs/charge.py): the macro bench up to the end of its alternating
+window at a 0.5 ns largest step, each block on its own supply source. The drawn slice is split among the
+precharge, write, sense and cell supplies by the nets that each device and capacitor touches. Half A reads word w
+and writes its inverse back; half B reads word w and writes the complement of the data just read to word 15 - w,
+so that every address bit, every cell of the written word and every Q bit change (Plan of the leaner periphery).
+The first cut is the design of commit c232ca4 with the two-half sequence, and the change as built is this
+revision's; both runs were made in the work tree with `python3 -m rgs.charge --configuration build/NAME` and
+`signoff sim build/NAME/NAME.toml charge --corner tt --samples 0`. The controller's share is added from the macro
+bench at tt (2.66 uA).
 
-| Block | First cut (8c11986), pC | One register clock buffer (9af3e90), pC | Retimed chain (9a2db16), pC | Longer read wordline (9362bf4), pC |
+| Block | First cut, A, pC | First cut, B, pC | As built, A, pC | As built, B, pC |
 | --- | --- | --- | --- | --- |
-| timing chain and control drivers | 1.057 | 1.063 | 0.771 | 0.780 |
-| clock gate, GCLK and register clock buffer | 0.320 | 0.474 | 0.365 | 0.365 |
-| input registers | 0.731 | 0.436 | 0.351 | 0.351 |
-| decoders and wordlines | 0.164 | 0.164 | 0.126 | 0.128 |
-| footers | 0.094 | 0.094 | 0.096 | 0.111 |
-| precharge and bitlines | 0.690 | 0.691 | 0.688 | 0.711 |
-| cells | 0.059 | 0.060 | 0.056 | 0.060 |
-| write drivers | 0.027 | 0.026 | 0.026 | 0.026 |
-| sense amplifiers | 0.683 | 0.684 | 0.427 | 0.428 |
-| output latches and Q loads | 0.801 | 0.800 | 0.697 | 0.692 |
-| all, as supply current | 462.6 uA | 449.2 uA | 360.4 uA | 365.3 uA |
+| timing chain and control drivers | 0.856 | 0.857 | 0.772 | 0.776 |
+| clock gate, GCLK and register clocks | 0.366 | 0.365 | 0.231 | 0.231 |
+| input registers | 0.335 | 0.442 | 0.412 | 0.543 |
+| decoders and wordlines | 0.159 | 0.264 | 0.162 | 0.287 |
+| footers | 0.110 | 0.120 | 0.112 | 0.122 |
+| precharge and bitlines | 0.641 | 0.660 | 0.565 | 0.586 |
+| cells | 0.080 | 0.085 | 0.080 | 0.090 |
+| write drivers | 0.028 | 0.032 | 0.020 | 0.023 |
+| sense amplifiers | 0.879 | 0.880 | 0.451 | 0.451 |
+| output latches and Q pins | 0.647 | 0.643 | 0.626 | 0.624 |
+| the fabric's cells on the Q pins (bench load) | 0.056 | 0.055 | own supply | own supply |
+| all, as supply current with the controller | 418.2 uA | 442.8 uA | 345.7 uA | 375.8 uA |
 
-On the retimed chain the same bench without the 20 fF of bitline wire gave 328.1 uA, as did the macro bench on the
-schematic, so the bitline wire alone costs 0.33 pC a cycle, nearly all of it in the writes' full swing. The longer
-read wordline adds 0.05 pC, mostly in the bitlines and footers. The macro bench on the extracted slices draws
-418.3 uA at tt: the rest of the drawing's capacitance (the cells' and the sense amplifier's wiring and the gates of
-the amplifier's six dummies, whose terminals sit on its latch nodes) adds about 53 uA. What a design under 300 uA
-would need is in doc/failures.rst (The active current of the first cut).
+Half B is the worse by about 30 uA on both designs: the address and data registers and the predecoders toggle on
+every cycle. The drawn sense amplifier lost half its charge (XL and XR extract at about 3.7 fF against 15.5 fF
+before, SET_B and RST_B at 7.7 fF against 12.7 fF), the clock row lost the data registers' clock in reads, and
+the precharge and write drivers lost their oversize. The input registers went up: their charge is the data
+toggling through the multiplexer, hold inverter and master, and the unclocked keepers needed wider write paths. The
+macro still draws about 76 uA more than the specification allows (signoff/pending); the plan's budget against
+these figures is in Plan of the leaner periphery.
 
 ## CPU and memory
 
@@ -307,9 +313,10 @@ power-up.
 | footer_wake (rgs_footer) | the drawn footer with one row of sixteen cells, from the settled sleep level, the first read after SLEEP falls | wake_read, wake_vg |
 
 Outside CI: the R1 sleep-edge runs (tools/gen_r1_bench.py), the R10 write variant (benches/write_r10.sp), the charge
-bench (tools/gen_charge_bench.py), the corner crossings (tools/run_crossings.py), the screen runs with a weakened
+bench (rgs/charge.py), the corner crossings (tools/run_crossings.py), the screen runs with a weakened
 cell (tools/gen_screen_bench.py), the co-simulation with SLEEP high and TM falling in sleep
-(`python3 tools/gen_bist_cosim.py --sleep DIR`), the sleep characteristic of one row (benches/sleep_row.sp), the
+(`python3 tools/gen_bist_cosim.py --sleep DIR`), the sleep characteristic of one row (benches/sleep_row.sp), a read
+after an opposite write on the drawn slice (benches/read_after_write.sp), the
 model's long sweep (`make sweep`) and its access table (`make model-access`), and the datasheet's curves
 (tools/plot_datasheet.py).
 
@@ -321,8 +328,8 @@ model's long sweep (`make sweep`) and its access table (`make model-access`), an
 | layout/ | Magic scripts that draw the column slice and the row footer into build/layout (`make layouts`) |
 | spice/ | the column slice, the core and macro, the access bench's core and its two-row slice, the loads of a drawn slice for benches built from leaf cells, and the estimated wire loads; rgs_core, rgs_core_access, rgs_control_wires and rgs_row_wires are typed out by the scripts in tools/ |
 | benches/ | ngspice decks, the access command's deck, and the decks that tools/ types out (macro, write, slice_write, powerup, the R1 runs) |
-| rgs/ | the measurements that the project writes (the macro bench's read checks, the read-SNM square, the access command) and the switches that preset latches in the macro and access decks |
-| tools/ | the generators, the merge of the extracted fingers (`make merged`), the charge bench, the crossings runner and the layout plots |
+| rgs/ | the measurements that the project writes (the macro bench's read checks and currents, the read-SNM square, the access command, the charge bench) and the switches that preset latches in the macro and access decks |
+| tools/ | the generators, the merge of the extracted fingers (`make merged`), the crossings runner and the layout plots |
 | tests/ | unit tests of the measurements and of the generated files; tests/cases holds their inputs, tests/faults the deliberate test bugs of the planted faults |
 | rtl/ | the March C- controller (rgs_bist.sv), its single-vector wrapper for Verilator (rgs_bist_cosim.sv), and its Icarus and cocotb benches (rtl/tb) |
 | flow/ | the stock OpenROAD flow's design configuration and constraints for rgs_bist |
