@@ -121,9 +121,9 @@ Timing
    * - setup of SLEEP and TM before the CLK rise
      - 1.0 ns (both are latched while CLK is low)
    * - read access, CLK rise to Q at half supply
-     - at most 4.0 ns at every corner; 2.933 ns worst (ss, extracted slice)
+     - at most 4.0 ns at every corner; 2.887 ns worst (ss, extracted slice)
    * - write time, wordline at half supply to the crossing of the storage nodes
-     - at most 0.8 ns; 0.295 ns worst (sf, 40 mismatch samples, extracted slice)
+     - at most 0.8 ns; 0.329 ns worst (sf, 40 mismatch samples, extracted slice)
    * - TM low after power-up
      - at least two rising edges of CLK
 
@@ -185,7 +185,7 @@ latched low. TM overrides SLEEP: a March C- started while SLEEP is high runs as 
 Results
 -------
 
-Every figure is from the clean-clone `.ci/run` of commit d8f9afb (`signoff run` of every configuration, exit 0).
+Every figure is from the clean-clone `.ci/run` of commit 23dc26e (`signoff run` of every configuration, exit 0).
 Figures are the worst over the corners and samples that each row names.
 
 .. list-table::
@@ -217,26 +217,26 @@ Figures are the worst over the corners and samples that each row names.
      - macro
    * - read_access
      - at most 4.0 ns
-     - 2.933 ns
+     - 2.887 ns
      - ss
      - extracted slice
      - access
    * - read_access_stretch
      - at most 3.0 ns (stretch)
-     - 2.933 ns
+     - 2.887 ns
      - ss
      - extracted slice
      - access
    * - sense_offset
      - within 50 mV, 3 sigma
-     - -37.9 to +30.3 mV
+     - -38.8 to +30.8 mV
      - tt, 40 samples
      - schematic
      - sense
    * - write_time
      - at most 0.8 ns
-     - 0.295 ns
-     - sf, sample 40
+     - 0.329 ns
+     - sf, sample 23
      - extracted slice
      - write
    * - read_snm
@@ -247,19 +247,19 @@ Figures are the worst over the corners and samples that each row names.
      - snm
    * - active_current
      - at most 300 uA
-     - 421.0 uA (missed)
+     - 375.9 uA for half B (missed); half A 345.7 uA
      - tt
      - extracted slice and footer, routed controller
      - macro
    * - sleep_current
      - at most 5 uA
-     - 3.80 uA
+     - 3.76 uA
      - ff
      - extracted slice and footer, routed controller
      - macro
    * - sleep_current_stretch
      - at most 2 uA (stretch)
-     - 3.80 uA (missed)
+     - 3.76 uA (missed)
      - ff
      - extracted slice and footer, routed controller
      - macro
@@ -277,8 +277,8 @@ Figures are the worst over the corners and samples that each row names.
      - macro
    * - model_access
      - at most 15%
-     - 1.89%
-     - ss
+     - 0.71%
+     - fs
      - model against the extracted slice
      - access
    * - bist_transistor_pass
@@ -325,31 +325,31 @@ Figures are the worst over the corners and samples that each row names.
      - bist_flow
    * - read_split (project)
      - at least 100 mV
-     - 188.4 mV
+     - 208.9 mV
      - fs
      - extracted slice
      - access
    * - sense_to_latch (project)
      - at least 0.05 ns
-     - 0.131 ns
+     - 0.241 ns
      - ff
      - extracted slice
      - access
    * - held_output (project)
      - at most 100 mV
-     - 1.28 mV
+     - 1.27 mV
      - ff
      - extracted slice
      - access
    * - write_footer_release (project)
      - at least 100 mV
-     - 116.0 mV
+     - 181.0 mV
      - ss
      - extracted slice and footer
      - write
    * - write_footer_hold (project)
      - at least 50 mV
-     - 71.4 mV
+     - 133.7 mV
      - fs
      - extracted slice and footer
      - write
@@ -361,7 +361,7 @@ Figures are the worst over the corners and samples that each row names.
      - write_tm
    * - tm_footer_on (project)
      - at most 40 mV
-     - 9.4 mV
+     - 11.3 mV
      - ss
      - extracted slice and footer
      - write_tm
@@ -385,7 +385,7 @@ Figures are the worst over the corners and samples that each row names.
      - bist_reset
    * - rgs_column write_time
      - at most 0.8 ns
-     - 0.274 ns
+     - 0.297 ns
      - sf
      - schematic of the slice (held there by its configuration)
      - slice_write
@@ -430,27 +430,27 @@ sixteen rows, extracted footer, from the runs named in the results:
    * - tt
      - 227.0 mV
      - 227.0 mV
-     - 0.021 uA
+     - 0.015 uA
      - 2.65 uA
    * - ss
      - 292.7 mV
      - 292.8 mV
-     - 0.013 uA
+     - 0.008 uA
      - 2.30 uA
    * - ff
      - 309.7 mV
      - 309.7 mV
-     - 0.310 uA
+     - 0.271 uA
      - 3.49 uA
    * - sf
      - 67.8 mV
      - 67.8 mV
-     - 0.131 uA
+     - 0.108 uA
      - 2.45 uA
    * - fs
      - 308.1 mV
      - 308.2 mV
-     - 0.020 uA
+     - 0.012 uA
      - 2.31 uA
 
 The bench starts every corner from its operating point, the level that a long sleep reaches; at sf the fast nfet's footer
@@ -464,36 +464,38 @@ against temperature:
 Supply current
 ~~~~~~~~~~~~~~
 
-The macro bench's supply currents at each corner, the macro and the controller apart (clean-clone run of
-d8f9afb). Active is the mean over alternating reads and inverse writes of the checkerboard at 100 MHz.
+The macro bench's active supply current at each corner, with the controller's share (clean-clone run of 23dc26e).
+Each half is the mean over 16 cycles of alternating reads and writes at 100 MHz: half A writes each word's
+inverse back after reading it, half B writes the complement of the data just read to word 15 - w, so that every
+address bit, every cell of the written word and every Q bit change. The specification's row judges the larger.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Active, macro
-     - Active, controller
-     - Active, total
+     - Half A, total
+     - Half B, total
+     - of which the controller
    * - tt
-     - 418.3 uA
+     - 345.7 uA
+     - 375.9 uA
      - 2.66 uA
-     - 421.0 uA
    * - ss
-     - 368.0 uA
+     - 303.2 uA
+     - 328.1 uA
      - 2.30 uA
-     - 370.3 uA
    * - ff
-     - 484.6 uA
+     - 403.5 uA
+     - 437.9 uA
      - 3.50 uA
-     - 488.1 uA
    * - sf
-     - 376.0 uA
+     - 312.5 uA
+     - 339.4 uA
      - 2.45 uA
-     - 378.4 uA
    * - fs
-     - 370.7 uA
+     - 303.4 uA
+     - 331.1 uA
      - 2.32 uA
-     - 373.0 uA
 
 Charge per cycle by block, at tt, from the charge bench (rgs/charge.py: the macro bench up to the end of its
 alternating window at a 0.5 ns step, each block on its own supply source, extracted slices, work tree of this
@@ -594,13 +596,14 @@ through the measured sensitivities, for read disturb, write failure within the w
 and a read whose split does not exceed the amplifier's offset. Where no sample of a point fails, the probability is
 the Gaussian tail of the linearised margin and says so.
 
-Against the transistors the model's read access is within 2% at every point run: 1.66% at tt, 1.89% at ss, 1.26%
-at ff, 1.56% at sf and 1.78% at fs in the access bench of the clean-clone run of d8f9afb, and 1.54% to 1.86% over
-1.62 to 1.98 V and -40 to 125 C at typical process (`signoff sim` of a copy of the configuration, bench access,
-`--corner tt --at vdd=1.62,1.8,1.98 --at temp=-40,27,125`, work tree, extracted slice). The model is always a
-little fast, by 20 to 55 ps. Because DLAT gates Q, the access is in effect the chain's CLK-to-DLAT
-time plus the output delay, and the model is weakest where that stops being true: its bitline split is 24% high at
-tt and 42% high at ss, because it ignores the wordline ramp and the far cell's VG, and a corner at which the
+Against the transistors the model's read access is within 1% at every point run: 0.33% at tt, 0.67% at ss, 0.12%
+at ff, 0.25% at sf and 0.71% at fs in the access bench of the clean-clone run of 23dc26e, and 0.20% to 0.53% over
+1.62 to 1.98 V and -40 to 125 C at typical process (`signoff sim -j 3 signoff/riegroundsram.toml access --corner tt
+--samples 0 --at vdd=1.62,1.8,1.98 --at temp=-40,27,125`, work tree of this revision, extracted slice). The macro's
+sleep current in the table above excludes the fabric's cells on the Q pins, which take their own supply in the
+bench since this revision. The model is always a little fast, by 2 to 19 ps. Because DLAT gates Q, the access is in effect the chain's CLK-to-DLAT
+time plus the output delay, and the model is weakest where that stops being true: its bitline split is 26% high at
+tt and 46% high at ss, because it ignores the wordline ramp and the far cell's VG, and a corner at which the
 amplifier resolved after DLAT would show that error in the access time. The model's screen shift (the access-device
 shift that passes a one-bit field write and fails the TM write) is 391.5 mV at tt against 370 to 388 mV on the
 transistors (design review, S3).

@@ -804,8 +804,10 @@ passing item into a failing one in the clean-clone run named in the README's res
    * - sense_input_narrow
      - sense_offset of riegroundsram
      - The sense amplifier's BL input device drawn 1 um wide instead of 2 um. Transistors at tt, 40 samples:
-       -37.9 to +30.3 mV (3 sigma) before, 205.7 mV after (samples 155.5 to 199.5 mV), against 50 mV. The model,
-       from its own benches at tt on the patched copy: the amplifier's own offset (model_sense_offset_mv) moves from
+       -37.9 to +30.3 mV (3 sigma) before, 205.7 mV after (samples 155.5 to 199.5 mV), against 50 mV, in the
+       clean-clone run of d8f9afb; -38.8 to +30.8 mV before and 204.0 mV after in that of 23dc26e, on the
+       amplifier with 0.42 um precharge devices. The model, from its own benches at tt on the patched copy of
+       d8f9afb: the amplifier's own offset (model_sense_offset_mv) moves from
        -3.5 mV to 157.5 mV, the read margin at the amplifier from 24.7 to 13.5 sigma and its failure tail from
        3.9e-135 to 7.1e-42, while model_access_ns stays at 1.866 ns because DLAT, not the decision, sets Q's
        timing.

@@ -42,8 +42,8 @@ met or not built stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit d8f9afb (`signoff run` of every configuration,
-68 minutes of wall time on 8 cores, exit 0), with the column slice and the row footer taken from their extracted
+Every figure below comes from the clean-clone `.ci/run` of commit 23dc26e (`signoff run` of every configuration,
+77 minutes of wall time on 8 cores, exit 0), with the column slice and the row footer taken from their extracted
 layouts in every bench that places them and every other block from its schematic, unless the row says otherwise.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C).
 signoff's own table of the run words every row "on the schematic", because the blocks that are not drawn stay
@@ -55,54 +55,59 @@ sources, are in the datasheet (doc/datasheet.rst, Results).
 | function_typical | 0 bits | 0 | macro, tt | met |
 | function | 0 bits | 0 at every corner | macro, all five | met |
 | function_mismatch | 0 bits | 0 in both samples | macro, tt, 2 fixed-seed samples | met |
-| read_access | 4.0 ns | 2.933 ns worst (ss); tt 1.897, ff 1.579, sf 2.405, fs 2.236 | access, all five | met |
-| read_access_stretch | 3.0 ns | 2.933 ns (ss) | access | met (stretch) |
-| sense_offset | within 50 mV, 3 sigma | -37.9 to +30.3 mV | sense, tt, 40 samples, schematic | met |
-| write_time | 0.8 ns | 0.295 ns worst (sf, sample 40) | write, all five, 40 samples each | met |
+| read_access | 4.0 ns | 2.887 ns worst (ss); tt 1.857, ff 1.538, sf 2.354, fs 2.194 | access, all five | met |
+| read_access_stretch | 3.0 ns | 2.887 ns (ss) | access | met (stretch) |
+| sense_offset | within 50 mV, 3 sigma | -38.8 to +30.8 mV | sense, tt, 40 samples, schematic | met |
+| write_time | 0.8 ns | 0.329 ns worst (sf, sample 23) | write, all five, 40 samples each | met |
 | read_snm | 100 mV | 429.2 mV worst (125 C, sample 21) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
-| active_current | 300 uA | 421.0 uA (418.3 uA macro, 2.66 uA controller) | macro, tt | missed, pending |
-| sleep_current | 5 uA | 3.80 uA (0.31 uA macro, 3.49 uA controller), settled | macro, ff | met |
-| sleep_current_stretch | 2 uA | 3.80 uA | macro, ff | missed (stretch, gates nothing) |
+| active_current | 300 uA | 375.9 uA for half B (373.2 uA macro, 2.66 uA controller); half A 345.7 uA | macro, tt | missed, pending |
+| sleep_current | 5 uA | 3.76 uA (0.27 uA macro, 3.49 uA controller), settled | macro, ff | met |
+| sleep_current_stretch | 2 uA | 3.76 uA | macro, ff | missed (stretch, gates nothing) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
 | wake_read | 0 bits | 0 at every corner | macro, all five | met |
-| model_access | 15% | 1.89% worst (ss); tt 1.66, ff 1.26, sf 1.56, fs 1.78 | access, all five, model | met |
-| bist_transistor_pass, bist_transistor_done | 1 | 1 and 1 at tt and ss, BIST_DONE 1615 ns after the CLK rise that follows TM | bist_cosim, tt, ss | met |
-| bist_model_bench | 0 failures | 0 of 325 checks, five corners of the model, good memory and six defects | bist_model | met |
-| bist_reset | 0 outputs | 0 unknown outputs in 3,520 checks | bist_reset | met |
+| model_access | 15% | 0.71% worst (fs); tt 0.33, ss 0.67, ff 0.12, sf 0.25 | access, all five, model | met |
+| bist_transistor_pass, bist_transistor_done | 1 | 1 and 1 at tt and ss | bist_cosim, tt, ss | met |
+| bist_model_bench | 0 failures | 0, five corners of the model, good memory and six defects | bist_model | met |
+| bist_reset | 0 outputs | 0 unknown outputs | bist_reset | met |
 | bist_route_violations | 0 | 0 | bist_flow | met |
-| bist_setup_slack | at least 0 ns | 0.000 ns (the TM latch borrows; the next paths have 0.17 and 0.41 ns at the slow Liberty) | bist_flow, slow and fast Liberty, 5% derate | met |
-| bist_hold_slack | at least 0 ns | 0.181 ns (fast Liberty; 0.500 ns at slow) | bist_flow | met |
-| read_split (project) | at least 100 mV | 188.4 mV worst (fs) | access, all five | met |
-| sense_to_latch (project) | at least 0.05 ns | 0.131 ns worst (ff) | access, all five | met |
-| held_output (project) | at most 100 mV | 1.28 mV worst (ff) | access, all five | met |
-| write_footer_release (project) | at least 100 mV | 116.0 mV worst (ss) | write, all five | met |
-| write_footer_hold (project) | at least 50 mV | 71.4 mV worst (fs); tt 73.4, ss 84.5, ff 98.4, sf 141.0 | write, all five | met |
+| bist_setup_slack | at least 0 ns | 0.000 ns (the TM latch borrows) | bist_flow, slow and fast Liberty, 5% derate | met |
+| bist_hold_slack | at least 0 ns | 0.181 ns (fast Liberty) | bist_flow | met |
+| read_split (project) | at least 100 mV | 208.9 mV worst (fs) | access, all five | met |
+| sense_to_latch (project) | at least 0.05 ns | 0.241 ns worst (ff) | access, all five | met |
+| held_output (project) | at most 100 mV | 1.27 mV worst (ff) | access, all five | met |
+| write_footer_release (project) | at least 100 mV | 181.0 mV worst (ss) | write, all five | met |
+| write_footer_hold (project) | at least 50 mV | 133.7 mV worst (fs) | write, all five | met |
 | tm_write (project) | 0 bits | 0 at every corner | write_tm, all five | met |
-| tm_footer_on (project) | at most 40 mV | 9.4 mV worst (ss); tt 0.5, ff 0.6, sf 3.9, fs 0.8 | write_tm, all five | met |
+| tm_footer_on (project) | at most 40 mV | 11.3 mV worst (ss) | write_tm, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
 | powerup (project) | 0 bits | 0 at tt, ss and ff | powerup | met |
 | bist_reset_flags (project) | 0 | 0 | bist_reset | met |
+
+The read access at ss fell from 2.933 ns to 2.887 ns with the redrawn sense amplifier, so the stretch row is met
+with 0.11 ns to spare. The macro bench's supply current at the other corners, which no row judges, is 328.1 (ss),
+437.9 (ff), 339.4 (sf) and 331.1 uA (fs) for half B.
 
 The rows of the two drawn blocks' own configurations:
 
 | Configuration | Checks | Rows |
 | --- | --- | --- |
-| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match, extraction, both planted faults caught (a bitline via on the wrong line by LVS, a WEN tap on the wrong stage by write_time) | write_time: 0.274 ns worst (sf), held to the schematic of the slice because the configuration lists the undrawn cells of its bench (pending) |
+| rgs_column | DRC 0 in Magic's full rules and the kit's KLayout deck, LVS match, extraction, both planted faults caught (a bitline via on the wrong line by LVS, the write-enable gate fed the inverted WE by write_time) | write_time: 0.297 ns worst (sf), held to the schematic of the slice because the configuration lists the undrawn cells of its bench (pending) |
 | rgs_footer | DRC 0, LVS match, extraction | wake_read 0 bits and wake_vg at most 6.1 mV (ff) at all five corners, held to the schematic for the same reason |
 
 The macro configuration's two planted faults were caught in the same run: the sense amplifier's input device at
-half width by sense_offset (205.7 mV against 50 mV), and the controller's fail register written with the current
+half width by sense_offset (204.0 mV against 50 mV), and the controller's fail register written with the current
 compare alone by bist_model_bench (25 failures).
 
 The supply currents include the March C- controller. The macro bench's command (rgs/macro_bench.py) runs the
 macro deck, then the controller's routed netlist on kit cells alone at the same corner with TM low, CLK running
 and Q toggling as in the active window (static for sleep), and adds the controller's mean current to the macro's
 (printed apart as i_bist_active_ua and i_bist_sleep_ua: 2.66 and 2.65 uA at tt, 3.50 and 3.49 uA at ff). The
+fabric's cells on the Q pins take a supply of their own in the bench, so that the figure is the macro's. The
 controller's share of the sleep current is seven times the plan's 0.5 uA budget (Design failures, The controller's
 share of the sleep current). The sleep current is the settled current: the bench starts from the settled sleep
 state and reads the supply over five clock periods there, before the first wake. Over the last five periods of the
 second sleep, 1 us after entry from written data, the bench prints i_sleep_entry_ua for the macro alone, which no
-row judges (0.287 uA at ff).
+row judges (0.249 uA at ff).
 
 The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
 timing figures come from the access and write benches at a 10 ps step. The same deck at tt with a 0.1 ns largest
@@ -197,38 +202,40 @@ these figures is in Plan of the leaner periphery.
 ## CPU and memory
 
 CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
-(peak_mem_mb), both printed by each bench. The figures are from the clean-clone `.ci/run` of commit d8f9afb (68.1
-minutes of wall time on 8 cores, at most four runs at once, nothing else running); the last column repeats the
-clean-clone run of commit 35d10a8, before the controller, on another machine of the same kind.
+(peak_mem_mb), both printed by each bench. The figures are from the clean-clone `.ci/run` of commit 23dc26e (77
+minutes of wall time on 8 cores, at most four runs at once, nothing else running). The middle column repeats the
+clean-clone run of commit 50b5511, the design before the leaner periphery, on the same machine earlier the same day.
 
-| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 35d10a8 |
+| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 50b5511 |
 | --- | --- | --- | --- | --- | --- |
-| riegroundsram macro (with the controller's current) | 7 | 848 to 919 | 105.0 | 2,402 MB | 142.7 |
-| riegroundsram bist_cosim | 2 | 1,599 (tt), 1,649 (ss) | 54.1 | 2,405 MB | |
-| riegroundsram write | 205 | 7.4 to 8.8 | 26.7 | 350 MB | 57.2 |
-| riegroundsram access (with the model's read-path benches) | 5 | 118 to 121 | 10.0 | 1,461 MB | 14.5 |
-| riegroundsram powerup | 3 | 96 to 116 | 5.2 | 2,401 MB | 6.5 |
-| riegroundsram snm | 80 | 2.1 to 3.5 | 3.4 | 106 MB | 5.9 |
-| riegroundsram bist_model | 1 | 87 | 1.5 | 655 MB | |
-| riegroundsram planted fault, fail register (bist_model) | 1 | 89 | 1.5 | 655 MB | |
-| riegroundsram bist_flow | 1 | 74 | 1.2 | 579 MB | |
-| riegroundsram sense | 40 | 1.0 to 1.2 | 0.7 | 45 MB | 1.1 |
-| riegroundsram planted fault, sense input (sense) | 40 | 1.0 to 1.1 | 0.7 | 45 MB | |
-| riegroundsram write_tm | 5 | 8.0 to 8.6 | 0.7 | 349 MB | |
-| riegroundsram bist_reset | 1 | 0.1 | 0.0 | 14 MB | |
-| rgs_column slice_write | 5 | 9.6 to 9.9 | 0.8 | 373 MB | 1.9 |
-| rgs_column planted circuit fault (slice_write) | 5 | 9.3 to 9.8 | 0.8 | 373 MB | 1.8 |
-| rgs_footer footer_wake | 5 | 6.2 to 6.5 | 0.5 | 571 MB | 1.2 |
-| all | 406 | | 213.0 | | 232.8 |
+| riegroundsram macro (with the controller's current) | 7 | 991 to 1,126 | 123.0 | 2,360 MB | 110.9 |
+| riegroundsram bist_cosim | 2 | 1,739 (tt), 1,687 (ss) | 57.1 | 2,363 MB | 51.7 |
+| riegroundsram write | 205 | 8.0 to 13.5 | 32.3 | 346 MB | 27.1 |
+| riegroundsram access (with the model's read-path benches) | 5 | 148 to 150 | 12.4 | 1,488 MB | 10.9 |
+| riegroundsram powerup | 3 | 103 to 124 | 5.7 | 2,359 MB | 5.0 |
+| riegroundsram snm | 80 | 2.4 to 3.6 | 3.7 | 106 MB | 3.4 |
+| riegroundsram bist_model | 1 | 106 | 1.8 | 664 MB | 1.5 |
+| riegroundsram planted fault, fail register (bist_model) | 1 | 102 | 1.7 | 664 MB | 1.4 |
+| riegroundsram bist_flow | 1 | 80 | 1.3 | 579 MB | 1.2 |
+| riegroundsram sense | 40 | 1.1 to 1.2 | 0.7 | 45 MB | 0.7 |
+| riegroundsram planted fault, sense input (sense) | 40 | 1.1 to 1.2 | 0.7 | 45 MB | 0.7 |
+| riegroundsram write_tm | 5 | 8.8 to 9.4 | 0.8 | 346 MB | 0.7 |
+| riegroundsram bist_reset | 1 | 0.1 | 0.0 | 14 MB | 0.0 |
+| rgs_column slice_write | 5 | 10.1 to 11.2 | 0.9 | 370 MB | 0.9 |
+| rgs_column planted circuit fault (slice_write) | 5 | 9.7 to 10.5 | 0.8 | 370 MB | 0.8 |
+| rgs_footer footer_wake | 5 | 6.5 to 8.2 | 0.6 | 572 MB | 0.7 |
+| all | 406 | | 243.6 | | 217.7 |
+
+The sum rose by 12%, but the machine was slower in this run: the benches whose circuits and decks this revision
+does not change took longer too (snm 9%, bist_model 20%, bist_flow 8%), so the two columns are not a like-for-like
+comparison, and no clean-clone run of commit 50b5511 was repeated beside this one. The whole-macro runs rose by 11%
+a run (8,801 time points at tt against 8,632, one cycle more in the sequence). The target for this revision was
+180 CPU minutes, so that two cores finish within CI's 120 minutes; 243.6 misses it.
 
 DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
-about 80 CPU s) print no cpu_s. The machine of this run was faster than that of 35d10a8 (the write bench, whose deck
-gained one measure, took 26.7 CPU minutes against 57.2). The target for this revision was 180 CPU minutes, so that two cores
-finish within CI's 120 minutes; 213.0 misses it, and on the slower machine of 35d10a8 the same runs would come to
-about 320 (the benches that both runs share took 1.52 times as long there). The co-simulation is 54 of the 213 minutes: it runs the whole transistor macro for 165 cycles at two
-corners, because the rows ask for the whole of March C- on the transistor macro, and its sequence was not cut.
+about 80 CPU s) print no cpu_s.
 
-Levers used in this revision: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to 1
+Levers used in earlier revisions: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to 1
 once XSPICE bridges are in the circuit, which doubled the macro deck's time points (Design failures, Time points
 doubled by the bridges); the cocotb bench takes only the model's timing and write parameters at each corner, not its
 mismatch sensitivities (290 to 87 CPU s); the controller's share of the macro's current comes from a run of its 122
