@@ -231,6 +231,12 @@ def peak_memory_mb():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
 
 
+def print_cost():
+    """The cpu_s and peak_mem_mb lines that every command bench ends with."""
+    print(f"cpu_s = {cpu_seconds():.2f}")
+    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+
+
 def main():
     environment = os.environ
     try:
@@ -299,8 +305,7 @@ def main():
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"model_cpu_s = {model_cpu:.2f}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
-    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+    print_cost()
 
 
 if __name__ == "__main__":

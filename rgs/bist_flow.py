@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 from verilog_to_spice import NetlistError, convert  # noqa: E402
 
-from rgs.access import cpu_seconds, peak_memory_mb  # noqa: E402
+from rgs.access import print_cost  # noqa: E402
 
 CONFIG = ROOT / "flow/config.mk"
 SLACK_SCRIPT = ROOT / "flow/slack.tcl"
@@ -160,8 +160,7 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"spice_cells = {placed}")
     print(f"dropped_cells = {dropped}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
-    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -10,8 +10,9 @@ import re
 import sys
 from pathlib import Path
 
-from rgs.access import cpu_seconds, kit_lines, peak_memory_mb, subckt_body
-from rgs.model import run_deck
+from rgs.access import kit_lines, print_cost, subckt_body
+from rgs.macro_bench import absolute_configuration
+from rgs.model import own_lines, run_deck
 from rgs.spiceout import SimulationError, require
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,7 +31,7 @@ INSTANCE_GROUP = [
     (r"xcolumn\d+$", "cells"),
     (r"xdout\d+$", "dout"),
 ]
-GCLK_DEVICES = re.compile(r"XM(cg|gclk|dcg|dclk)")
+GCLK_DEVICES = re.compile(r"XM(cg|gclk)")
 SCHEMATIC_SLICE = {"xprecharge": "precharge", "xwrite": "write", "xsense": "sense"}
 
 # nets of the drawn slice, first match wins
@@ -88,11 +89,11 @@ def split_slice(lines):
             out.append(".ends rgs_column_split")
         elif words and words[0] in SCHEMATIC_SLICE:
             out.append(re.sub(r"\bVDD\b", supply(SCHEMATIC_SLICE[words[0]]), line))
-        elif words and is_element(line) and "VDD" in words[1:terminals(words) + 1]:
+        elif is_element(line) and "VDD" in words[1:1 + terminals(words)]:
             group = element_group(words)
             if group != "cells":
-                count = terminals(words)
-                words[1:1 + count] = [supply(group) if net == "VDD" else net for net in words[1:1 + count]]
+                nets = slice(1, 1 + terminals(words))
+                words[nets] = [supply(group) if net == "VDD" else net for net in words[nets]]
             out.append(" ".join(words))
         else:
             out.append(line)
@@ -102,7 +103,7 @@ def split_slice(lines):
 
 
 def split_timing(lines):
-    """rgs_timing with the clock gate and the GCLK and DCLK drivers on their own supply."""
+    """rgs_timing with the clock gate and the GCLK driver on their own supply; DCLK is gated in rgs_clkbuf."""
     out = []
     for line in lines:
         if line.lower().startswith(".subckt"):
@@ -156,8 +157,8 @@ def windows(macro_deck):
 
 
 def deck(environment, netlist_text, step_ns):
-    macro = (ROOT / "benches/macro.sp").read_text()
-    spans = windows(macro)
+    macro = own_lines(ROOT / "benches/macro.sp")
+    spans = windows("\n".join(macro))
     stop = max(end for _, end in spans.values())
 
     split = split_macro((ROOT / "spice/rgs_macro.spice").read_text().replace("$ROOT", str(ROOT)))
@@ -166,14 +167,11 @@ def deck(environment, netlist_text, step_ns):
     split += "\n".join(split_timing(subckt_body(netlist_text, "rgs_timing"))) + "\n"
 
     out = ["* the macro bench's window with each block on its own supply"] + kit_lines(environment)
-    for line in macro.splitlines()[1:]:
+    for line in macro:
         if line.startswith(".control"):
             break
         if "rgs_macro.spice" in line or "rgs_core.spice" in line:
             continue
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match and not Path(match[1]).is_absolute():
-            line = f".include {ROOT / match[1]}"
         if line.startswith("+") and line.rstrip().endswith("rgs_macro"):
             line = line.replace("rgs_macro", " ".join(f"vdd_{g}" for g in GROUPS) + " rgs_macro_split")
         out.append(line)
@@ -222,9 +220,7 @@ def figures(charges):
 
 def configuration(out_dir, step_ns):
     """The macro's configuration with the charge bench added, its paths absolute so that it can sit in build/."""
-    config = (ROOT / "signoff/riegroundsram.toml").read_text()
-    config = config.replace('include = "signoff/', 'include = "' + str(ROOT / "signoff") + '/')
-    config = re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(ROOT) + "/" + m.group(1) + "/", config)
+    config = absolute_configuration()
     cells = re.search(r'name = "macro"\ncommand = [^\n]*\ncell = (\[[^\]]*\])', config, re.S)
     if not cells:
         raise SystemExit("the configuration has no macro bench to copy the cells from")
@@ -254,8 +250,7 @@ def main(argv):
         sys.exit(f"charge: {error}")
     for name, value in results.items():
         print(f"{name} = {value}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
-    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+    print_cost()
 
 
 if __name__ == "__main__":

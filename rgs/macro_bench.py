@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from rgs.access import cpu_seconds, kit_lines, peak_memory_mb
+from rgs.access import kit_lines, print_cost
 from rgs.bist_current import controller_current_ua
 from rgs.model import own_lines, run_deck
 from rgs.macro_post import read_figures
@@ -18,8 +18,15 @@ READS = "benches/macro_reads.csv"
 # the routed controller as the Makefile builds it from the flow
 CONTROLLER = ROOT / "build/bist_flow/flow/rgs_bist.spice"
 # figures of the deck that the rows and the datasheet read; the currents come back with the controller added
-PRINTED = ["i_active_a_ua", "i_active_b_ua", "i_sleep_ua", "i_sleep_entry_ua", "vg_sleep_min_mv", "vg_sleep_max_mv", "vg_write_mv",
-           "time_points"]
+PRINTED = ["i_active_a_ua", "i_active_b_ua", "i_sleep_ua", "i_sleep_entry_ua", "vg_sleep_min_mv", "vg_sleep_max_mv",
+           "vg_write_mv", "time_points"]
+
+
+def absolute_configuration(root=ROOT):
+    """The macro's configuration with its paths absolute, so that a copy with more benches can sit in build/."""
+    config = (Path(root) / "signoff/riegroundsram.toml").read_text()
+    config = config.replace('include = "signoff/', 'include = "' + str(Path(root) / "signoff") + '/')
+    return re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(root) + "/" + m.group(1) + "/", config)
 
 
 def expand_root(lines):
@@ -86,8 +93,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
-    print(f"peak_mem_mb = {peak_memory_mb():.0f}")
+    print_cost()
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rgs.macro_bench import absolute_configuration  # noqa: E402
 from rgs.preset import preset_switches  # noqa: E402
 
 WORDS = 16
@@ -260,10 +261,7 @@ def fine_variant(out_dir, step):
 
 def configuration_with(root, name, deck, minutes):
     """The macro's configuration with one more bench, its paths absolute so that the file can sit in build/."""
-    config = (root / "signoff/riegroundsram.toml").read_text()
-    config = config.replace('include = "signoff/', 'include = "' + str(root / "signoff") + '/')
-    config = re.sub(r'"(build|spice|benches)/', lambda m: '"' + str(root) + "/" + m.group(1) + "/", config)
-    return config + f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\nminutes = {minutes}\n'
+    return absolute_configuration(root) + f'\n[[bench]]\nname = "{name}"\ndeck = "{deck}"\nminutes = {minutes}\n'
 
 
 def main():
