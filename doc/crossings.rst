@@ -249,7 +249,9 @@ After the leaner periphery
 
 The sense, access, write and footer_wake benches were run again at every crossing on the leaner periphery (the
 data-clock gate, the unclocked register keepers, the redrawn sense amplifier, the 0.5 um precharge, the 1 um write
-drivers and the precharge released from c2), in the work tree of this revision, with the same commands as above.
+drivers and the precharge released from c2), in the work tree of this revision, with the same commands as above
+and the column slice and the footer from their extracted layouts where the configuration places them (the sense
+bench's amplifier is a schematic).
 At fast_cold_high the access command first stopped in its model step (Design failures, An output latch that the
 model's deck started the wrong way) and the write bench's write_footer_hold row was missed, so both were taken
 from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --at vdd=1.98 --at temp=-40

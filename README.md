@@ -230,7 +230,9 @@ The sum rose by 12%, but the machine was slower in this run: the benches whose c
 does not change took longer too (snm 9%, bist_model 20%, bist_flow 8%), so the two columns are not a like-for-like
 comparison, and no clean-clone run of commit 50b5511 was repeated beside this one. The whole-macro runs rose by 11%
 a run (8,801 time points at tt against 8,632, one cycle more in the sequence). The target for this revision was
-180 CPU minutes, so that two cores finish within CI's 120 minutes; 243.6 misses it.
+180 CPU minutes, so that two cores finish within CI's 120 minutes; 243.6 misses it. This revision tried no lever on
+the cost; the simulator options of the functional runs (bypass=1 cut the macro deck's transient by 21% in the
+measurement of the kit notes) are the next, each to be shown harmless by a kept comparison run.
 
 DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
 about 80 CPU s) print no cpu_s.
