@@ -159,10 +159,12 @@ Sleep
 
 SLEEP and TM pass a mode latch that is open while CLK is low, so an edge of either while CLK is high takes effect
 at the falling edge and never cuts an access short. While the latched SLEEP is high and TM low the clock is gated,
-no access starts, every footer is off and the precharge holds the bitlines at VDD. Each VG then settles at the
-level where the row's cell leakage into it equals the clamp's current. When the latched SLEEP falls the footers turn
-on at once, and VG is below 10 mV when the first wordline reaches half supply, so a read issued on the first clock
-edge after SLEEP falls returns the data written before sleep.
+no access starts, every footer is off and the precharge holds the bitlines at VDD. A, D and WE must be held still
+while SLEEP is high. Their registers' masters are open while the clock is gated, so every change of an input draws
+supply current, and the sleep current is given for inputs held still. Each VG then settles at the level where the
+row's cell leakage into it equals the clamp's current. When the latched SLEEP falls the footers turn on at once,
+and VG is below 10 mV when the first wordline reaches half supply, so a read issued on the first clock edge after
+SLEEP falls returns the data written before sleep.
 
 Test mode
 ~~~~~~~~~
@@ -249,19 +251,19 @@ Figures are the worst over the corners and samples that each row names.
      - at most 300 uA
      - 375.9 uA for half B (missed); half A 345.7 uA
      - tt
-     - extracted slice and footer, routed controller
+     - extracted slice and footer, routed controller's cells without their net capacitance
      - macro
    * - sleep_current
      - at most 5 uA
      - 3.76 uA
-     - ff
-     - extracted slice and footer, routed controller
+     - ff, A, D and WE still
+     - extracted slice and footer, routed controller's cells without their net capacitance
      - macro
    * - sleep_current_stretch
      - at most 2 uA (stretch)
      - 3.76 uA (missed)
-     - ff
-     - extracted slice and footer, routed controller
+     - ff, A, D and WE still
+     - extracted slice and footer, routed controller's cells without their net capacitance
      - macro
    * - sleep_retention
      - 0 bits
@@ -402,9 +404,10 @@ Figures are the worst over the corners and samples that each row names.
      - schematic of the footer (held there by its configuration)
      - footer_wake
 
-active_current has been missed through three recorded attempts and stands in the pending list; the leaner
-periphery that it needs is later work. The sleep current now includes the controller, whose 3.49 uA at ff puts
-the stretch row out of reach in this cut (Design failures, The controller's share of the sleep current).
+active_current has been missed through three recorded attempts and stands in the pending list; the leaner periphery
+that it needs is later work. The sleep current now includes the controller, whose 3.49 uA at ff (its routed cells
+without their net capacitance) puts the stretch row out of reach in this cut (Design failures, The controller's
+share of the sleep current).
 
 
 Characteristics
@@ -426,7 +429,7 @@ sixteen rows, extracted footer, from the runs named in the results:
      - Lowest VG
      - Highest VG
      - Macro's sleep current
-     - Controller's sleep current
+     - Controller's sleep current, routed controller's cells without their net capacitance
    * - tt
      - 227.0 mV
      - 227.0 mV
@@ -475,7 +478,7 @@ address bit, every cell of the written word and every Q bit change. The specific
    * - Corner
      - Half A, total
      - Half B, total
-     - of which the controller
+     - of which the controller, routed controller's cells without their net capacitance
    * - tt
      - 345.7 uA
      - 375.9 uA
@@ -541,7 +544,8 @@ revision), for the two halves of the window:
      - 343.1 uA
      - 373.1 uA
 
-The controller is not in the charge bench; the macro bench adds its 2.66 uA at tt.
+The controller is not in the charge bench. The macro bench adds its 2.66 uA at tt, from its routed cells without
+their net capacitance.
 
 Write time and read margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -638,7 +642,7 @@ seeds.
    * - macro
      - the whole macro from the settled sleep state: wake, 16 reads, the checkerboard, alternating reads and
        inverse writes, a complement read, 1 us of sleep, wake and 16 reads, strobed at 4.0 ns; then the routed
-       controller alone with TM low, whose current is added
+       controller's cells alone with TM low and without their net capacitance, whose current is added
    * - access
      - the critical path with the far slice extracted, both data polarities with the sense offset at its bound
        against the data, a read of the data Q already holds, and the model's read-path benches

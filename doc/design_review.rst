@@ -84,12 +84,12 @@ Findings on the plan
      - serious
      - The controller is reset and clock-gated while the latched TM is low, and its current is added from a
        short simulation of its routed netlist.
-     - The macro bench's command adds the controller's current from a short run of its routed netlist on kit
-       cells (build/bist_flow/flow/rgs_bist.spice, typed out from the flow's netlist by tools/verilog_to_spice.py) at the
-       same corner, with TM low and CLK running, Q toggling as in the active window and static for sleep, and prints it
-       apart (i_bist_active_ua, i_bist_sleep_ua). In the clean-clone run of d8f9afb the controller drew 2.65 uA at tt
-       and 3.49 uA at ff in sleep, so the sleep current at ff meets 5 uA (3.80 uA) but not the 2 uA stretch, and the
-       controller is seven times its 0.5 uA budget
+     - The macro bench's command adds the controller's current from a short run of its routed netlist on kit cells
+       (build/bist_flow/flow/rgs_bist.spice, typed out from the flow's netlist by tools/verilog_to_spice.py) at the
+       same corner, with TM low and CLK running, Q toggling as in the active window and static for sleep, and
+       prints it apart (i_bist_active_ua, i_bist_sleep_ua). In the clean-clone run of d8f9afb the controller's
+       cells, without their net capacitance, drew 2.65 uA at tt and 3.49 uA at ff in sleep, so the sleep current at
+       ff meets 5 uA (3.80 uA) but not the 2 uA stretch, and the controller is seven times its 0.5 uA budget
        (Design failures, The controller's share of the sleep current).
    * - R7
      - The VG rail adds 17 to 28 mV at the far cell on top of the footer while a row reads.
@@ -677,7 +677,7 @@ finding was put into the plan before the change was built (Plan of the leaner pe
      - minor
      - The compare input is Q ANDed with the latched TM (rtl/rgs_bist.sv), static while TM is low.
      - The macro bench adds the routed controller's current simulated with the bench's Q activity
-       (i_bist_active_ua).
+       (i_bist_active_ua), on its cells without their net capacitance.
    * - P5
      - The forced charge was given in two conventions.
      - minor

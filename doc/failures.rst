@@ -436,11 +436,12 @@ A clock tree on the free-running clock
 --------------------------------------
 
 The stock flow's first configuration built its clock tree on CLK itself, with nine buffers and five delay buffers
-ahead of the TM latches, and buffered every port. With TM low that drew 71.8 uA at tt, 6.8 uA more with Q
-toggling, and the delay buffers moved the TM latch's closing edge 1.2 ns past the CLK pin, against TM's hold of
-0.3 ns (-0.64 ns of hold slack). The tree is now built on the gated clock alone, with clkbuf_2 and no dummy loads,
-and no port is buffered: 2.66 uA at tt and 3.52 uA at ff, hold slack 0.18 ns at the fast Liberty. Run: the
-controller's current deck (python3 -m rgs.bist_current) at tt and ff on each routed netlist, work tree.
+ahead of the TM latches, and buffered every port. With TM low that drew 71.8 uA at tt, 6.8 uA more with Q toggling,
+and the delay buffers moved the TM latch's closing edge 1.2 ns past the CLK pin, against TM's hold of 0.3 ns
+(-0.64 ns of hold slack). The tree is now built on the gated clock alone, with clkbuf_2 and no dummy loads, and no
+port is buffered: 2.66 uA at tt and 3.52 uA at ff on the cells without their net capacitance, hold slack 0.18 ns at
+the fast Liberty. Run: the controller's current deck (python3 -m rgs.bist_current) at tt and ff on each routed
+netlist, work tree.
 
 A Q gate that synthesis folded away
 -----------------------------------
@@ -469,11 +470,12 @@ runs of the design review (S3) also weaken. Run: `python3 -m rgs.model parameter
 The controller's share of the sleep current
 -------------------------------------------
 
-The plan budgets 0.5 uA of the sleep current for the controller. The routed controller draws 3.52 uA at ff with
-TM low, because CLK toggles its TM latch, the clock gate's own latch and the inverter ahead of them, so the macro's
-sleep current at ff rises from 0.31 uA to about 3.8 uA. The 5 uA row is met and the 2 uA stretch row is missed. A
-gate that holds the controller's clock input low while TM is low would remove most of it, but TM may change while
-CLK is high, so such a gate must not pass a runt edge; it needs its own review and is not built.
+The plan budgets 0.5 uA of the sleep current for the controller. The routed controller's cells, without their net
+capacitance, draw 3.52 uA at ff with TM low, because CLK toggles its TM latch, the clock gate's own latch and the
+inverter ahead of them, so the macro's sleep current at ff rises from 0.31 uA to about 3.8 uA. The 5 uA row is met
+and the 2 uA stretch row is missed. A gate that holds the controller's clock input low while TM is low would remove
+most of it, but TM may change while CLK is high, so such a gate must not pass a runt edge; it needs its own review
+and is not built.
 
 Keepers that a cold register could not overdrive
 ------------------------------------------------

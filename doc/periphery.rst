@@ -122,7 +122,8 @@ bench's half B on the extracted slices at tt (README, Charge per cycle).
      - 0.00
      - 0.027
      - Its compare input is Q ANDed with the latched TM, static while TM is low (P4); its share is simulated
-       with the macro bench's Q activity (rgs.bist_current).
+       with the macro bench's Q activity (rgs.bist_current), on its routed cells without their net
+       capacitance.
    * - all, as supply current
      - 442.9 uA
      - 264 uA

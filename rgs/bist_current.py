@@ -1,4 +1,5 @@
-"""Supply current of the routed controller with TM low, in the macro bench's active window and in sleep."""
+"""Supply current of the routed controller's kit cells, without net capacitance, with TM low, in the macro
+bench's active window and in sleep."""
 
 import os
 import re

@@ -60,9 +60,9 @@ sources, are in the datasheet (doc/datasheet.rst, Results).
 | sense_offset | within 50 mV, 3 sigma | -38.8 to +30.8 mV | sense, tt, 40 samples, schematic | met |
 | write_time | 0.8 ns | 0.329 ns worst (sf, sample 23) | write, all five, 40 samples each | met |
 | read_snm | 100 mV | 429.2 mV worst (125 C, sample 21) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
-| active_current | 300 uA | 375.9 uA for half B (373.2 uA macro, 2.66 uA controller); half A 345.7 uA | macro, tt | missed, pending |
-| sleep_current | 5 uA | 3.76 uA (0.27 uA macro, 3.49 uA controller), settled | macro, ff | met |
-| sleep_current_stretch | 2 uA | 3.76 uA | macro, ff | missed (stretch, gates nothing) |
+| active_current | 300 uA | 375.9 uA for half B (373.2 uA macro, 2.66 uA controller without its net capacitance); half A 345.7 uA | macro, tt | missed, pending |
+| sleep_current | 5 uA | 3.76 uA (0.27 uA macro, 3.49 uA controller without its net capacitance), settled | macro, ff, A, D and WE still | met |
+| sleep_current_stretch | 2 uA | 3.76 uA | macro, ff, A, D and WE still | missed (stretch, gates nothing) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
 | wake_read | 0 bits | 0 at every corner | macro, all five | met |
 | model_access | 15% | 0.71% worst (fs); tt 0.33, ss 0.67, ff 0.12, sf 0.25 | access, all five, model | met |
@@ -98,16 +98,16 @@ The macro configuration's two planted faults were caught in the same run: the se
 half width by sense_offset (204.0 mV against 50 mV), and the controller's fail register written with the current
 compare alone by bist_model_bench (25 failures).
 
-The supply currents include the March C- controller. The macro bench's command (rgs/macro_bench.py) runs the
-macro deck, then the controller's routed netlist on kit cells alone at the same corner with TM low, CLK running
-and Q toggling as in the active window (static for sleep), and adds the controller's mean current to the macro's
-(printed apart as i_bist_active_ua and i_bist_sleep_ua: 2.66 and 2.65 uA at tt, 3.50 and 3.49 uA at ff). The
-fabric's cells on the Q pins take a supply of their own in the bench, so that the figure is the macro's. The
-controller's share of the sleep current is seven times the plan's 0.5 uA budget (Design failures, The controller's
-share of the sleep current). The sleep current is the settled current: the bench starts from the settled sleep
-state and reads the supply over five clock periods there, before the first wake. Over the last five periods of the
-second sleep, 1 us after entry from written data, the bench prints i_sleep_entry_ua for the macro alone, which no
-row judges (0.249 uA at ff).
+The supply currents include the March C- controller. The macro bench's command (rgs/macro_bench.py) runs the macro
+deck, then the controller's routed netlist on kit cells alone, without its nets' capacitance, at the same corner
+with TM low, CLK running and Q toggling as in the active window (static for sleep), and adds the controller's mean
+current to the macro's (printed apart as i_bist_active_ua and i_bist_sleep_ua: 2.66 and 2.65 uA at tt, 3.50 and
+3.49 uA at ff). The fabric's cells on the Q pins take a supply of their own in the bench, so that the figure is the
+macro's. The controller's share of the sleep current is seven times the plan's 0.5 uA budget (Design failures, The
+controller's share of the sleep current). The sleep current is the settled current: the bench starts from the
+settled sleep state and reads the supply over five clock periods there, before the first wake. Over the last five
+periods of the second sleep, 1 us after entry from written data, the bench prints i_sleep_entry_ua for the macro
+alone, which no row judges (0.249 uA at ff).
 
 The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
 timing figures come from the access and write benches at a 10 ps step. The same deck at tt with a 0.1 ns largest
@@ -174,7 +174,7 @@ so that every address bit, every cell of the written word and every Q bit change
 The first cut is the design of commit c232ca4 with the two-half sequence, and the change as built is this
 revision's; both runs were made in the work tree with `python3 -m rgs.charge --configuration build/NAME` and
 `signoff sim build/NAME/NAME.toml charge --corner tt --samples 0`. The controller's share is added from the macro
-bench at tt (2.66 uA).
+bench at tt (2.66 uA, its routed cells without their net capacitance).
 
 | Block | First cut, A, pC | First cut, B, pC | As built, A, pC | As built, B, pC |
 | --- | --- | --- | --- | --- |
@@ -189,7 +189,7 @@ bench at tt (2.66 uA).
 | sense amplifiers | 0.879 | 0.880 | 0.451 | 0.451 |
 | output latches and Q pins | 0.647 | 0.643 | 0.626 | 0.624 |
 | the fabric's cells on the Q pins (bench load) | 0.056 | 0.055 | own supply | own supply |
-| all, as supply current with the controller | 418.2 uA | 442.8 uA | 345.7 uA | 375.8 uA |
+| all, as supply current with the controller (cells without net capacitance) | 418.2 uA | 442.8 uA | 345.7 uA | 375.8 uA |
 
 Half B is the worse by about 30 uA on both designs: the address and data registers and the predecoders toggle on
 every cycle. The drawn sense amplifier lost half its charge (XL and XR extract at about 3.7 fF against 15.5 fF
@@ -237,16 +237,16 @@ measurement of the kit notes) are the next, each to be shown harmless by a kept 
 DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
 about 80 CPU s) print no cpu_s.
 
-Levers used in earlier revisions: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to 1
-once XSPICE bridges are in the circuit, which doubled the macro deck's time points (Design failures, Time points
-doubled by the bridges); the cocotb bench takes only the model's timing and write parameters at each corner, not its
-mismatch sensitivities (290 to 87 CPU s); the controller's share of the macro's current comes from a run of its 122
-kit cells alone (51 CPU s a corner) rather than from the whole macro; the access bench runs only the model's read
-path (about 9 CPU s a corner). Not tried: bypass=1 on the co-simulation, which cut the macro deck's transient by 21%
-in the measurement of the kit notes but moved its settled sleep current, and which no kept comparison run shows
-harmless for bist_cosim. Earlier levers and the settings measured and not taken are in doc/failures.rst (The cost of
-CI, An operating point that cost 200 s, The second sleep, the sleep current and the cost a cycle, and Presets that
-cost 90 s, and the settings that were tried).
+Levers used in earlier revisions: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to
+1 once XSPICE bridges are in the circuit, which doubled the macro deck's time points (Design failures, Time points
+doubled by the bridges); the cocotb bench takes only the model's timing and write parameters at each corner, not
+its mismatch sensitivities (290 to 87 CPU s); the controller's share of the macro's current comes from a run of its
+122 kit cells alone, without their nets' capacitance (51 CPU s a corner), rather than from the whole macro; the
+access bench runs only the model's read path (about 9 CPU s a corner). Not tried: bypass=1 on the co-simulation,
+which cut the macro deck's transient by 21% in the measurement of the kit notes but moved its settled sleep
+current, and which no kept comparison run shows harmless for bist_cosim. Earlier levers and the settings measured
+and not taken are in doc/failures.rst (The cost of CI, An operating point that cost 200 s, The second sleep, the
+sleep current and the cost a cycle, and Presets that cost 90 s, and the settings that were tried).
 
 ## Observations
 
@@ -307,7 +307,7 @@ power-up.
 
 | Bench | What it runs | Rows |
 | --- | --- | --- |
-| macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads; then the routed controller alone with TM low, whose current the command adds (python3 -m rgs.macro_bench) | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
+| macro | the whole macro from the settled sleep state, with CLK running for five cycles there (the settled sleep current): wake, 16 reads, checkerboard, alternating reads and inverse writes, a complement read, 1 us of sleep with CLK stopped, wake and 16 reads; then the routed controller's kit cells alone with TM low and without their nets' capacitance, whose current the command adds (python3 -m rgs.macro_bench) | function_typical, function, function_mismatch, active_current, sleep_current, sleep_retention, wake_read, sleep_vg_low, sleep_vg_high |
 | access | the critical path: the far slice whole and extracted, the other fifteen slices holding rows 14 and 15, reading row 14, whose data Q already holds, then row 15 for both data polarities, with the far slice's sense offset shifted against the data and calibrated on the sense bench, and the model's read-path benches at the same corner | read_access, read_access_stretch, model_access, read_split, sense_to_latch, held_output |
 | write | one written row across sixteen slices, the far slice extracted, the other fifteen as their cell, write driver and loads, with the timing chain, decoder and footer: cell 15 alone in both directions, then all sixteen bits | write_time, write_footer_release, write_footer_hold |
 | write_tm | the same row written three times whole under TM, in both directions, with the short footer window | tm_write, tm_footer_on |
