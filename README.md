@@ -202,37 +202,39 @@ these figures is in Plan of the leaner periphery.
 ## CPU and memory
 
 CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
-(peak_mem_mb), both printed by each bench. The figures are from the clean-clone `.ci/run` of commit 23dc26e (77
-minutes of wall time on 8 cores, at most four runs at once, nothing else running). The middle column repeats the
-clean-clone run of commit 50b5511, the design before the leaner periphery, on the same machine earlier the same day.
+(peak_mem_mb), both printed by each bench. For a command bench that runs several decks, the command's own total is
+counted. The figures are from the clean-clone `.ci/run` of commit 267a34e (138 minutes of wall time on 8 cores, at
+most four runs at once). The last column is the clean-clone run of commit 23dc26e, whose circuits and decks are the
+same, on the same kind of machine.
 
-| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 50b5511 |
+| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 23dc26e |
 | --- | --- | --- | --- | --- | --- |
-| riegroundsram macro (with the controller's current) | 7 | 991 to 1,126 | 123.0 | 2,360 MB | 110.9 |
-| riegroundsram bist_cosim | 2 | 1,739 (tt), 1,687 (ss) | 57.1 | 2,363 MB | 51.7 |
-| riegroundsram write | 205 | 8.0 to 13.5 | 32.3 | 346 MB | 27.1 |
-| riegroundsram access (with the model's read-path benches) | 5 | 148 to 150 | 12.4 | 1,488 MB | 10.9 |
-| riegroundsram powerup | 3 | 103 to 124 | 5.7 | 2,359 MB | 5.0 |
-| riegroundsram snm | 80 | 2.4 to 3.6 | 3.7 | 106 MB | 3.4 |
-| riegroundsram bist_model | 1 | 106 | 1.8 | 664 MB | 1.5 |
-| riegroundsram planted fault, fail register (bist_model) | 1 | 102 | 1.7 | 664 MB | 1.4 |
-| riegroundsram bist_flow | 1 | 80 | 1.3 | 579 MB | 1.2 |
-| riegroundsram sense | 40 | 1.1 to 1.2 | 0.7 | 45 MB | 0.7 |
-| riegroundsram planted fault, sense input (sense) | 40 | 1.1 to 1.2 | 0.7 | 45 MB | 0.7 |
-| riegroundsram write_tm | 5 | 8.8 to 9.4 | 0.8 | 346 MB | 0.7 |
-| riegroundsram bist_reset | 1 | 0.1 | 0.0 | 14 MB | 0.0 |
-| rgs_column slice_write | 5 | 10.1 to 11.2 | 0.9 | 370 MB | 0.9 |
-| rgs_column planted circuit fault (slice_write) | 5 | 9.7 to 10.5 | 0.8 | 370 MB | 0.8 |
-| rgs_footer footer_wake | 5 | 6.5 to 8.2 | 0.6 | 572 MB | 0.7 |
-| all | 406 | | 243.6 | | 217.7 |
+| riegroundsram macro (with the controller's current) | 7 | 1,875 to 1,974 | 224.0 | 2,360 MB | 123.0 |
+| riegroundsram bist_cosim | 2 | 2,628 (tt), 2,744 (ss) | 89.5 | 2,363 MB | 57.1 |
+| riegroundsram write | 205 | 11.7 to 31.2 | 76.6 | 346 MB | 32.3 |
+| riegroundsram access (with the model's read-path benches) | 5 | 257 to 299 | 22.8 | 1,488 MB | 12.4 |
+| riegroundsram powerup | 3 | 175 to 199 | 9.4 | 2,359 MB | 5.7 |
+| riegroundsram snm | 80 | 2.9 to 7.0 | 5.8 | 107 MB | 3.7 |
+| riegroundsram bist_model | 1 | 184 | 3.1 | 664 MB | 1.8 |
+| riegroundsram planted fault, fail register (bist_model) | 1 | 181 | 3.0 | 664 MB | 1.7 |
+| riegroundsram bist_flow | 1 | 114 | 1.9 | 579 MB | 1.3 |
+| riegroundsram sense | 40 | 1.3 to 2.1 | 1.3 | 45 MB | 0.7 |
+| riegroundsram planted fault, sense input (sense) | 40 | 1.3 to 2.0 | 1.1 | 45 MB | 0.7 |
+| riegroundsram write_tm | 5 | 10.3 to 20.8 | 1.3 | 346 MB | 0.8 |
+| riegroundsram bist_reset | 1 | 0.2 | 0.0 | 14 MB | 0.0 |
+| rgs_column slice_write | 5 | 31.8 to 36.9 | 2.9 | 370 MB | 0.9 |
+| rgs_column planted circuit fault (slice_write) | 5 | 24.0 to 30.5 | 2.3 | 370 MB | 0.8 |
+| rgs_footer footer_wake | 5 | 17.8 to 23.1 | 1.7 | 572 MB | 0.6 |
+| all | 406 | | 446.7 | | 243.6 |
 
-The sum rose by 12%, but the machine was slower in this run: the benches whose circuits and decks this revision
-does not change took longer too (snm 9%, bist_model 20%, bist_flow 8%), so the two columns are not a like-for-like
-comparison, and no clean-clone run of commit 50b5511 was repeated beside this one. The whole-macro runs rose by 11%
-a run (8,801 time points at tt against 8,632, one cycle more in the sequence). The target for this revision was
-180 CPU minutes, so that two cores finish within CI's 120 minutes; 243.6 misses it. This revision tried no lever on
-the cost; the simulator options of the functional runs (bypass=1 cut the macro deck's transient by 21% in the
-measurement of the kit notes) are the next, each to be shown harmless by a kept comparison run.
+The two runs simulate the same decks and print the same figures (375.877 uA of active current at tt in both), and
+their peak memory agrees within 1 MB bench by bench, yet every bench took 1.4 to 3.3 times the CPU time in the later run, 1.8
+times in sum. The cause was not measured. Neither the design nor the decks changed between them. The clean-clone run
+of commit 50b5511, the design before the leaner periphery, summed 217.7 on the machine of the 23dc26e run. The
+target is 180 CPU minutes, so that two cores finish within CI's 120 minutes; both runs miss it, and the 138
+minutes of wall time of the later run exceed CI's limit even on 8 cores. No lever on the cost was tried since
+commit 23dc26e; the simulator options of the functional runs (bypass=1 cut the macro deck's transient by 21% in
+the measurement of the kit notes) are the next, each to be shown harmless by a kept comparison run.
 
 DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
 about 80 CPU s) print no cpu_s.
