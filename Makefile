@@ -66,9 +66,12 @@ $(CONTROLLER): rtl/rgs_bist.sv flow/config.mk flow/constraint.sdc flow/slack.tcl
 test: netlists
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, whole; at most four runs at once, because a whole-macro run holds 2.4 GB and
-# took 29% more CPU time among six runs at once than beside one other
-JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# every configuration in signoff/, whole; a run a core, as many as the free memory holds at 2.6 GB a run, since a
+# whole-macro run holds 2.4 GB. signoff starts the runs in the order of the specification's rows, which puts the
+# two co-simulations after the write bench's 205 runs, so CI's wall time is set by how soon those start; a run
+# takes more CPU time among many (29% among six) than beside one other, but the whole finishes sooner
+JOBS := $(shell n=$$(nproc); m=$$(awk '/^MemAvailable:/ { print int($$2 / 2600000) }' /proc/meminfo); \
+          m=$${m:-1}; j=$$(( n < m ? n : m )); echo $$(( j < 1 ? 1 : j )))
 
 signoff: netlists layouts merged cosim controller
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

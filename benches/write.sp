@@ -221,7 +221,7 @@ cprecharge pre_b 0 68f
 .option klu
 
 .control
-tran 10p 21.20n
+tran 10p 21.20n 0 25p
 meas tran wl_rise0 when v(wl15)=half_supply rise=1 td=1.20n
 meas tran flip0 when v(xfar.x15.q)=v(xfar.x15.qb) cross=1 td=1.20n
 let t0_ns = (flip0 - wl_rise0) * 1e9

@@ -223,7 +223,7 @@ cprecharge pre_b 0 68f
 .option klu
 
 .control
-tran 10p 21.20n
+tran 10p 21.20n 0 25p
 let vg_far_tm = -1
 meas tran wl_rise0 when v(wl15)=half_supply rise=1 td=1.20n
 meas tran flip0 when v(xfar.x15.q)=v(xfar.x15.qb) cross=1 td=1.20n

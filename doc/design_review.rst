@@ -425,7 +425,9 @@ with D changing around the clock edge (ss and ff).
      - Thin by cycles and saved nodes only. Keep the 10 ps step, both patterns in one run, the fifteen other cells
        and write drivers on transistors, and WEN and WFOOT from rgs_timing.
      - The write bench at every corner, its t_write_one_ns, t_write_all_ns and vg_far_all against the first
-       cut's (0.250 ns worst at sf, 128 mV at ss), and cpu_s.
+       cut's (0.250 ns worst at sf, 128 mV at ss), and cpu_s. The 10 ps step later became a 25 ps largest step
+       with the 10 ps print step, which moved the write time by at most 1.7 ps over the 40 samples at tt (Design
+       failures, A write deck held to 10 ps steps).
    * - C4
      - The R1 sleep-edge runs (SLEEP at CLK rise + 2 ns, CLK fall + 0.1 ns, and CLK stopped high) leave CI, yet
        this cut changed the clock that they test. GCLK drives one buffer input (12 um and 6 um) in place of 21

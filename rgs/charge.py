@@ -178,7 +178,11 @@ def deck(environment, netlist_text, step_ns):
     out += split.splitlines()
     out += [f"vvdd_{g} vdd_{g} 0 {{vdd}}" for g in GROUPS]
     out.append(".save i(vvdd) " + " ".join(f"i(vvdd_{g})" for g in GROUPS))
-    out += [".control", "set num_threads=1", "set xtrtol=7", f"tran {step_ns}n {stop:.4f}n"]
+    # the macro bench's own trtol, so that both step alike; its options come with the lines copied above
+    trtol = next((line for line in macro if line.startswith("set xtrtol=")), None)
+    if trtol is None:
+        raise SimulationError("benches/macro.sp sets no xtrtol")
+    out += [".control", "set num_threads=1", trtol, f"tran {step_ns}n {stop:.4f}n"]
     for half, (start, end) in spans.items():
         out.append(f"meas tran i_rest_{half} avg i(vvdd) from={start:.4f}n to={end:.4f}n")
         for group in GROUPS:

@@ -11,11 +11,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_macro_bench import (BITS, FIRST_RISE, MASK, PERIOD, PRESET, SETUP, TSTEP, Waves,  # noqa: E402
+from gen_macro_bench import (BITS, FIRST_RISE, MASK, OPTIONS, PERIOD, PRESET, SETUP, TSTEP, Waves,  # noqa: E402
                              preset_high_nodes)
 from rgs.preset import preset_switches  # noqa: E402
 
 CORE = "xmacro.xcore"
+# The co-simulation is judged by its flags alone, so it steps with twice the plain trtol, which the macro bench
+# keeps: on the first 285 ns of the tt macro deck it took 19% off the analysis and moved the active current by
+# 1.2% and a VG peak by 15 mV (doc/failures.rst, Bypass in the whole-macro decks)
+XTRTOL = 14
 IDLE_RISES = 2
 # the entry read, 160 operations and the last compare at the fall that follows
 CYCLES_TO_DONE = 163
@@ -99,15 +103,14 @@ def deck(sleep=False, stimulus_path="benches/bist_cosim_stimulus.spice"):
     out += [f".include spice/{name}.spice" for name in
             ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
     out += [".include benches/q_load.spice", f".include {stimulus_path}", "",
-            ".option klu gmin=1e-15 noopiter", "", "vvdd vdd 0 {vdd}",
+            OPTIONS, "", "vvdd vdd 0 {vdd}",
             "xmacro vdd 0 clk sleep tm we " + " ".join(f"a{bit}" for bit in range(4)),
             "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
             "+ " + " ".join(f"q{bit}" for bit in range(BITS)) + " bist_done bist_pass rgs_macro", ""]
 
     out += [".control",
-            "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points",
-            "set xtrtol=7",
-            f"tran {TSTEP}n {stop:.4f}n"]
+            "* ngspice cuts trtol to 1 in a circuit with xspice devices; the flags alone are judged, so twice the default",
+            f"set xtrtol={XTRTOL}", f"tran {TSTEP}n {stop:.4f}n"]
 
     # a find at the stop time itself fails as out of interval, and '>' in a let is a redirection
     out.append("* flags at the end against half supply")

@@ -21,6 +21,13 @@ FIRST_RISE = 5.0
 SLEEP_NS = 1000.0
 RUNNING_IN_SLEEP = 5
 TSTEP = 20.0        # ns, the largest step; a functional run, timing figures come from the short benches
+# ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points, so the deck
+# sets it back to the plain default
+XTRTOL = 7
+# bypass skips the model of a device whose terminals have not moved, as most of the array's have not in any one
+# cycle: 17% less analysis time on the first 285 ns of the tt deck, with the same active current and VG
+# (doc/failures.rst, Bypass in the whole-macro decks)
+OPTIONS = ".option klu gmin=1e-15 noopiter bypass=1"
 WATCHED_ROW = 5
 
 CHECKERBOARD = [0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)]
@@ -190,7 +197,8 @@ def stimulus(waves, marks, rises):
 def control(marks, rises):
     """The run and its measures; they sit in .control because batch mode evaluates dot measures twice."""
     core = "xmacro.xcore"
-    out = [".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points", "set xtrtol=7", f"tran {TSTEP}n {marks['stop']:.4f}n"]
+    out = [".control", "* ngspice cuts trtol to 1 in a circuit with xspice devices, which doubled the macro deck's time points",
+           f"set xtrtol={XTRTOL}", f"tran {TSTEP}n {marks['stop']:.4f}n"]
     out.append("* supply currents")
     for half in ("a", "b"):
         out.append(f"meas tran i_active_{half} avg i(vvdd) from={marks[f'active_{half}_start']:.4f}n "
@@ -240,7 +248,7 @@ def deck(marks, rises):
     out += [f".include spice/{name}.spice" for name in
             ("rgs_macro", "rgs_core", "rgs_row_wires", "rgs_column_wires", "rgs_control_wires")]
     out += [".include benches/q_load.spice", ".include benches/macro_stimulus.spice", "",
-            ".option klu gmin=1e-15 noopiter", "", "vvdd vdd 0 {vdd}", "vvload vload 0 {vdd}",
+            OPTIONS, "", "vvdd vdd 0 {vdd}", "vvload vload 0 {vdd}",
             "xmacro vdd 0 clk sleep tm we " + " ".join(f"a{bit}" for bit in range(4)),
             "+ " + " ".join(f"d{bit}" for bit in range(BITS)),
             "+ " + " ".join(f"q{bit}" for bit in range(BITS)) + " bist_done bist_pass rgs_macro", ""]

@@ -35,6 +35,12 @@ FOOTER_LATE_NS = 0.4
 # the override is lifted here, after the chain's own PRE_B has fallen and before the next cycle's release
 OVERRIDE_END = 4.0
 OVERRIDE_PASSES = 4
+# The largest step of the write and TM decks. The 10 ps print step alone caps it at 10 ps (ngspice takes the
+# smaller of the print step and a fiftieth of the run), so the decks stepped every 10 ps through the idle parts
+# of each cycle; at 25 ps the truncation error still sets the step through each flip, and over the 40 samples at tt
+# the write time moved by at most 1.7 ps and the footer figures by 7.6 mV (doc/failures.rst, A write deck held to
+# 10 ps steps).
+MAX_STEP_PS = 25
 
 # the fifteen slices beside the drawn one are leaf cells, so they carry what the drawn slice holds
 # beyond them, from signoff extract of rgs_column: 17.9 fF of bitline wiring with about 2 fF of junctions
@@ -199,7 +205,7 @@ def write_timing(index, time):
 
 def write_control():
     times = rises()
-    out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n"]
+    out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n 0 {MAX_STEP_PS}p"]
     for index, time in enumerate(times):
         out += write_timing(index, time)
     # a bare > would redirect the let's output to a file, so the comparisons are written gt
@@ -222,7 +228,7 @@ def write_control():
 def test_mode_control():
     """Three whole-row writes under TM, each with VG at the far cell once the flip's spike has gone."""
     times = rises()
-    out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n", "let vg_far_tm = -1"]
+    out = [".control", f"tran 10p {times[-1] + STOP_AFTER_LAST:.2f}n 0 {MAX_STEP_PS}p", "let vg_far_tm = -1"]
     for index, time in enumerate(times):
         out += write_timing(index, time)
         out.append(f"let late{index} = wl_rise{index} + {FOOTER_LATE_NS}n")
