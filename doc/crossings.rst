@@ -256,7 +256,10 @@ At fast_cold_high the access command first stopped in its model step (Design fai
 model's deck started the wrong way) and the write bench's write_footer_hold row was missed, so both were taken
 from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --at vdd=1.98 --at temp=-40
 --samples 0` and the same for write). The write bench's VG 0.4 ns after the wordline (write_footer_hold, at least
-50 mV) is in the table as vg_far_late_mv.
+50 mV) is in the table as vg_far_late_mv. The write columns were taken again once the write deck stepped at most
+25 ps instead of 10 ps (Design failures, A write deck held to 10 ps steps), with the same commands, in the work
+tree of commit d443f25: the write times moved by at most 2 ps, vg_far_late_mv by at most 1.7 mV, and vg_far_all_mv,
+the peak of a 0.1 ns spike, by up to 20.3 mV (333.9 to 313.6 mV at fast_cold_high).
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +280,9 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 2.803
      - 290.6
      - 0.440
-     - 0.416
-     - 234.9
-     - 223.5
+     - 0.415
+     - 233.9
+     - 224.1
      - 0
      - 3.0
    * - slow_cold_high
@@ -288,8 +291,8 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 306.3
      - 0.258
      - 0.190
-     - 272.1
-     - 79.2
+     - 266.1
+     - 79.7
      - 0
      - 3.5
    * - fast_cold_high
@@ -298,8 +301,8 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 191.6
      - 0.199
      - 0.163
-     - 333.9
-     - 34.8
+     - 313.6
+     - 33.2
      - 0
      - 4.4
    * - fast_hot_low
@@ -307,9 +310,9 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 2.065
      - 239.7
      - 0.326
-     - 0.337
-     - 289.9
-     - 247.2
+     - 0.335
+     - 288.0
+     - 245.5
      - 0
      - 3.5
    * - sf_cold
@@ -317,9 +320,9 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 2.559
      - 386.2
      - 0.448
-     - 0.223
-     - 196.7
-     - 89.7
+     - 0.224
+     - 193.8
+     - 90.1
      - 0
      - 2.1
    * - fs_hot
@@ -327,9 +330,9 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 2.359
      - 236.2
      - 0.341
-     - 0.497
-     - 282.6
-     - 268.8
+     - 0.496
+     - 280.4
+     - 269.3
      - 0
      - 2.9
    * - slow_rc_low
@@ -338,8 +341,8 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 262.0
      - 0.470
      - 0.276
-     - 181.0
-     - 143.8
+     - 176.6
+     - 143.5
      - 0
      - 1.5
    * - fast_rc_high
@@ -348,15 +351,16 @@ from single runs (`signoff sim signoff/riegroundsram.toml access --corner ff --a
      - 299.1
      - 0.241
      - 0.272
-     - 410.2
-     - 184.9
+     - 405.5
+     - 183.9
      - 0
      - 6.1
 
-One figure misses its row: write_footer_hold at fast_cold_high, 34.8 mV against at least 50 mV. The chain of the
+One figure misses its row: write_footer_hold at fast_cold_high, 33.2 mV against at least 50 mV (34.8 mV at the 10 ps
+step). The chain of the
 previous revision missed it there too, by more (23.5 mV, the same bench with that revision's rgs_timing,
 `signoff sim` of a copy of the configuration, `--corner ff --at vdd=1.98 --at temp=-40 --samples 0`). At that
 crossing the write flips in 0.163 ns and the footer comes back on within the 0.4 ns after the wordline at which
 the row reads VG, so the short window still covers the write, which lands with no wrong bit. The row's fixed
-0.4 ns is what misses; the locked corners all meet it. The longest write is at fs_hot (0.497 ns against 0.8 ns),
+0.4 ns is what misses; the locked corners all meet it. The longest write is at fs_hot (0.496 ns against 0.8 ns),
 read access at the crossings is at most the 2.887 ns of the locked ss corner, and no wake read fails.

@@ -187,7 +187,9 @@ latched low. TM overrides SLEEP: a March C- started while SLEEP is high runs as 
 Results
 -------
 
-Every figure is from the clean-clone `.ci/run` of commit 23dc26e (`signoff run` of every configuration, exit 0).
+Every figure is from the clean-clone `.ci/run` of commit 23dc26e (`signoff run` of every configuration, exit 0),
+but those of the macro, write, write_tm and bist_cosim benches, whose decks have changed since, which are from that
+of commit d443f25 (exit 0).
 Figures are the worst over the corners and samples that each row names.
 
 .. list-table::
@@ -255,13 +257,13 @@ Figures are the worst over the corners and samples that each row names.
      - macro
    * - sleep_current
      - at most 5 uA
-     - 3.76 uA
+     - 3.75 uA
      - ff, A, D and WE still
      - extracted slice and footer, routed controller's cells without their net capacitance
      - macro
    * - sleep_current_stretch
      - at most 2 uA (stretch)
-     - 3.76 uA (missed)
+     - 3.75 uA (missed)
      - ff, A, D and WE still
      - extracted slice and footer, routed controller's cells without their net capacitance
      - macro
@@ -345,13 +347,13 @@ Figures are the worst over the corners and samples that each row names.
      - access
    * - write_footer_release (project)
      - at least 100 mV
-     - 181.0 mV
+     - 176.6 mV
      - ss
      - extracted slice and footer
      - write
    * - write_footer_hold (project)
      - at least 50 mV
-     - 133.7 mV
+     - 133.5 mV
      - fs
      - extracted slice and footer
      - write
@@ -363,7 +365,7 @@ Figures are the worst over the corners and samples that each row names.
      - write_tm
    * - tm_footer_on (project)
      - at most 40 mV
-     - 11.3 mV
+     - 9.2 mV
      - ss
      - extracted slice and footer
      - write_tm
@@ -419,7 +421,7 @@ Settled sleep VG
 ~~~~~~~~~~~~~~~~
 
 The macro bench starts from the settled sleep state and prints every row's VG there. Lowest and highest over the
-sixteen rows, extracted footer, from the runs named in the results:
+sixteen rows, extracted footer, from the clean-clone run of commit 23dc26e, whose macro deck ran without bypass:
 
 
 .. list-table::
@@ -456,6 +458,12 @@ sixteen rows, extracted footer, from the runs named in the results:
      - 0.012 uA
      - 2.31 uA
 
+In the run of commit d443f25, whose macro deck takes bypass, every VG above agrees within 0.1 mV, and the macro's
+own sleep current reads 0.012 (tt), -0.020 (ss), 0.265 (ff), 0.112 (sf) and 0.017 uA (fs). Bypass keeps a device's
+last evaluated current while its terminals move less than the tolerances, so a bypassed run does not resolve a
+current of a few tens of nA (Design failures, Bypass in the whole-macro decks); the table keeps the figures of the
+run without it. The sleep_current row at ff reads 3.75 uA in the bypassed run against 3.76 uA.
+
 The bench starts every corner from its operating point, the level that a long sleep reaches; at sf the fast nfet's footer
 off-current outweighs the row's leakage, so VG settles low and the leakage saving of the source bias is lost there,
 while retention and sleep current are still met. One row with its footer at the operating point shows the same
@@ -467,7 +475,7 @@ against temperature:
 Supply current
 ~~~~~~~~~~~~~~
 
-The macro bench's active supply current at each corner, with the controller's share (clean-clone run of 23dc26e).
+The macro bench's active supply current at each corner, with the controller's share (clean-clone run of d443f25).
 Each half is the mean over 16 cycles of alternating reads and writes at 100 MHz: half A writes each word's
 inverse back after reading it, half B writes the complement of the data just read to word 15 - w, so that every
 address bit, every cell of the written word and every Q bit change. The specification's row judges the larger.
@@ -485,24 +493,25 @@ address bit, every cell of the written word and every Q bit change. The specific
      - 2.66 uA
    * - ss
      - 303.2 uA
-     - 328.1 uA
+     - 328.2 uA
      - 2.30 uA
    * - ff
      - 403.5 uA
-     - 437.9 uA
+     - 438.3 uA
      - 3.50 uA
    * - sf
-     - 312.5 uA
+     - 312.6 uA
      - 339.4 uA
      - 2.45 uA
    * - fs
      - 303.4 uA
-     - 331.1 uA
+     - 331.2 uA
      - 2.32 uA
 
 Charge per cycle by block, at tt, from the charge bench (rgs/charge.py: the macro bench up to the end of its
-alternating window at a 0.5 ns step, each block on its own supply source, extracted slices, work tree of this
-revision), for the two halves of the window:
+alternating window at a 0.5 ns step, each block on its own supply source, extracted slices, work tree of commit
+23dc26e, before the macro deck, whose options the charge deck copies, took bypass), for the two halves of the
+window:
 
 .. list-table::
    :header-rows: 1

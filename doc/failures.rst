@@ -526,13 +526,16 @@ A CI run past its time
 CI stopped at its 7,200 s while the macro configuration was still running, on the decks of commit 23dc26e, whose
 own clean-clone run had taken 77 minutes. The clean-clone run of commit fe61275, with the same decks, took 145
 minutes of wall time and 470.7 CPU minutes against 243.6: the machine ran every bench at about twice the CPU time
-(the tt write deck alone took 23.7 CPU s under signoff's .spiceinit, against 8.0 to 13.5 s a run in the write
-bench of the 23dc26e run). The wall time was set by the order of the runs. signoff starts them in the order of the
-specification's rows, four at a time, so the two co-simulations (45 to 52 minutes each on that machine) started
-only after the 205 runs of the write bench, 83 minutes into the macro configuration, and ran alone at the end.
-Three changes, each with its run below: the write decks' largest step (A write deck held to 10 ps steps), bypass in
-the whole-macro decks and twice the trtol in the co-simulation (Bypass in the whole-macro decks), and as many runs at
-once as the cores and the free memory allow at 2.6 GB a run (Makefile), where the Makefile had allowed four.
+(the tt write deck alone took 23.7 CPU s under signoff's .spiceinit, against 8.0 to 13.5 s a run in the write bench
+of the 23dc26e run). The wall time was set by the order of the runs. signoff starts them in the order of the
+specification's rows, four at a time, so the two co-simulations (52 and 53 CPU minutes in that run) started only
+after the 205 runs of the write bench, 83 minutes into the macro configuration, and ran alone at the end. Three
+changes, each with its run below: the write decks' largest step (A write deck held to 10 ps steps), bypass in the
+whole-macro decks and twice the trtol in the co-simulation (Bypass in the whole-macro decks), and as many runs at
+once as the cores and the free memory allow at 2.6 GB a run (Makefile), where the Makefile had allowed four. The
+clean-clone run of commit d443f25 then took 76 minutes of wall time on the same kind of machine, eight runs at
+once, and 361.0 CPU minutes; the co-simulations started 34 minutes into the macro configuration (README, CPU and
+memory).
 
 A write deck held to 10 ps steps
 --------------------------------
@@ -555,11 +558,10 @@ CPU s                      32.0        11.8        11.4        20.3        10.9 
 
 The design review's C3 asks the write bench to keep its 10 ps step, because a larger step moves edges. At 50 ps the
 write time moved by up to 2.0 ps and the peak VG by 10.0 mV, at 25 ps by up to 1.3 ps and 6.2 mV, for most of the
-saving. The
-whole write bench at tt with its 40 samples at 25 ps (`signoff sim signoff/riegroundsram.toml write --corner tt -j
-8`, work tree) gave 0.2260 to 0.2526 ns against 0.2264 to 0.2542 ns in the fe61275 run, each sample within 1.7 ps
-of its earlier figure, vg_far_all within 7.6 mV (247.6 mV at the least against 249.3 mV) and vg_far_late within
-1.9 mV, in 379 CPU s for its 41 runs, eight at once, against 1,134 s four at once.
+saving. The whole write bench at tt with its 40 samples at 25 ps (`signoff sim signoff/riegroundsram.toml write
+--corner tt -j 8`, work tree) gave 0.2260 to 0.2526 ns against 0.2264 to 0.2542 ns in the fe61275 run, each sample
+within 1.7 ps of its earlier figure, vg_far_all within 7.6 mV (247.6 mV at the least against 249.3 mV) and
+vg_far_late within 1.9 mV, in 379 CPU s for its 41 runs, eight at once, against 1,134 s four at once.
 
 Bypass in the whole-macro decks
 -------------------------------
@@ -579,11 +581,22 @@ bypass=1, xtrtol=14               313.2            2,055        437.95        10
 ================================  ===============  ===========  ============  ==========
 
 On the first 245 ns, method=gear took 547.0 s against 416.9 s and 2,989 time points against 2,135, and reltol=2e-3
-gave the same points and figures as xtrtol=14. Bypass leaves the figures as they were, so the macro deck and the
-co-simulation take it. The looser trtol moves the current and the VG spikes, so the macro bench keeps
+gave the same points and figures as xtrtol=14. Bypass leaves the current and the VG peak as they were, so the macro
+deck and the co-simulation take it. The looser trtol moves the current and the VG spikes, so the macro bench keeps
 xtrtol=7, and only the co-simulation, judged by its two flags, takes xtrtol=14 as well. Whole runs with both
 options (`signoff sim signoff/riegroundsram.toml macro --corner tt --samples 0`, and at ff, work tree) read every
 word right at both corners and gave 377.85 uA of active current at tt against 375.88 uA, 3.752 uA of sleep current
 at ff against 3.760 uA, 309.7 mV of settled VG at ff as before, and 1,172 CPU s against 1,712 s (tt) and 1,700 s
 (ff); bist_cosim at tt with both passed (done 1, pass 1) in 10,471 time points and 1,635 CPU s against 14,202 and
 3,140 s.
+
+The clean-clone run of commit d443f25, with bypass alone in the macro deck, read every word right at every corner
+and in both samples, and moved no figure that a row judges by more than 0.2% from the fe61275 run: 375.90 against
+375.88 uA of active current at tt, 3.754 against 3.760 uA of sleep current at ff, and 309.65 against 309.74 mV of
+settled VG at ff. The co-simulation passed at tt and ss (10,471 and 10,111 time points against 14,202 and 13,684).
+Bypass does move currents of a few tens of nA: the macro's own settled sleep current read 11.7 nA against 15.5 nA
+at tt, -20.2 nA against 8.1 nA at ss, 264.6 nA against 271.3 nA at ff, 111.5 against 108.1 nA at sf and 16.6
+against 12.5 nA at fs, and its current 1 us after the second sleep's entry, which no row judges, moved by up to
+140 nA at ss. A device whose terminals move less than the tolerances keeps its last evaluated current, so such
+currents are below what a bypassed run resolves; the datasheet gives the per-corner sleep currents of the macro
+from the run without bypass, and the sleep_current row, 1.25 uA inside its bound at ff, moved by 6.7 nA.

@@ -25,7 +25,8 @@ TSTEP = 20.0        # ns, the largest step; a functional run, timing figures com
 # sets it back to the plain default
 XTRTOL = 7
 # bypass skips the model of a device whose terminals have not moved, as most of the array's have not in any one
-# cycle: 17% less analysis time on the first 285 ns of the tt deck, with the same active current and VG
+# cycle: 17% less analysis time on the first 285 ns of the tt deck, with the same active current and VG peak; it
+# does move a settled current of a few tens of nA, such as the macro's own sleep current away from ff
 # (doc/failures.rst, Bypass in the whole-macro decks)
 OPTIONS = ".option klu gmin=1e-15 noopiter bypass=1"
 WATCHED_ROW = 5

@@ -43,8 +43,10 @@ met or not built stands in [signoff/pending](signoff/pending).
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 23dc26e (`signoff run` of every configuration,
-77 minutes of wall time on 8 cores, exit 0), with the column slice and the row footer taken from their extracted
-layouts in every bench that places them and every other block from its schematic, unless the row says otherwise.
+77 minutes of wall time on 8 cores, exit 0), but those of the macro, write, write_tm and bist_cosim benches, whose
+decks have changed since (CPU and memory), which come from that of commit d443f25 (76 minutes on 8 cores, exit 0);
+the column slice and the row footer are taken from their extracted layouts in every bench that places them and
+every other block from its schematic, unless the row says otherwise.
 Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.62 V, 125 C) and fs (1.62 V, -40 C).
 signoff's own table of the run words every row "on the schematic", because the blocks that are not drawn stay
 schematics; its notes name them, and the slice and footer are not among them. The same figures, with their
@@ -61,8 +63,8 @@ sources, are in the datasheet (doc/datasheet.rst, Results).
 | write_time | 0.8 ns | 0.329 ns worst (sf, sample 23) | write, all five, 40 samples each | met |
 | read_snm | 100 mV | 429.2 mV worst (125 C, sample 21) | snm, tt, 1.62 V, 40 samples each, schematic cells with the extracted footer | met |
 | active_current | 300 uA | 375.9 uA for half B (373.2 uA macro, 2.66 uA controller without its net capacitance); half A 345.7 uA | macro, tt | missed, pending |
-| sleep_current | 5 uA | 3.76 uA (0.27 uA macro, 3.49 uA controller without its net capacitance), settled | macro, ff, A, D and WE still | met |
-| sleep_current_stretch | 2 uA | 3.76 uA | macro, ff, A, D and WE still | missed (stretch, gates nothing) |
+| sleep_current | 5 uA | 3.75 uA (0.26 uA macro, 3.49 uA controller without its net capacitance), settled | macro, ff, A, D and WE still | met |
+| sleep_current_stretch | 2 uA | 3.75 uA | macro, ff, A, D and WE still | missed (stretch, gates nothing) |
 | sleep_retention | 0 bits | 0 at every corner | macro, all five | met |
 | wake_read | 0 bits | 0 at every corner | macro, all five | met |
 | model_access | 15% | 0.71% worst (fs); tt 0.33, ss 0.67, ff 0.12, sf 0.25 | access, all five, model | met |
@@ -75,17 +77,17 @@ sources, are in the datasheet (doc/datasheet.rst, Results).
 | read_split (project) | at least 100 mV | 208.9 mV worst (fs) | access, all five | met |
 | sense_to_latch (project) | at least 0.05 ns | 0.241 ns worst (ff) | access, all five | met |
 | held_output (project) | at most 100 mV | 1.27 mV worst (ff) | access, all five | met |
-| write_footer_release (project) | at least 100 mV | 181.0 mV worst (ss) | write, all five | met |
-| write_footer_hold (project) | at least 50 mV | 133.7 mV worst (fs) | write, all five | met |
+| write_footer_release (project) | at least 100 mV | 176.6 mV worst (ss) | write, all five | met |
+| write_footer_hold (project) | at least 50 mV | 133.5 mV worst (fs) | write, all five | met |
 | tm_write (project) | 0 bits | 0 at every corner | write_tm, all five | met |
-| tm_footer_on (project) | at most 40 mV | 11.3 mV worst (ss) | write_tm, all five | met |
+| tm_footer_on (project) | at most 40 mV | 9.2 mV worst (ss) | write_tm, all five | met |
 | sleep_vg_low, sleep_vg_high (project) | 250 to 550 mV | 309.7 mV | macro, ff | met |
 | powerup (project) | 0 bits | 0 at tt, ss and ff | powerup | met |
 | bist_reset_flags (project) | 0 | 0 | bist_reset | met |
 
 The read access at ss fell from 2.933 ns to 2.887 ns with the redrawn sense amplifier, so the stretch row is met
-with 0.11 ns to spare. The macro bench's supply current at the other corners, which no row judges, is 328.1 (ss),
-437.9 (ff), 339.4 (sf) and 331.1 uA (fs) for half B.
+with 0.11 ns to spare. The macro bench's supply current at the other corners, which no row judges, is 328.2 (ss),
+438.3 (ff), 339.4 (sf) and 331.2 uA (fs) for half B.
 
 The rows of the two drawn blocks' own configurations:
 
@@ -110,10 +112,10 @@ periods of the second sleep, 1 us after entry from written data, the bench print
 alone, which no row judges (0.249 uA at ff).
 
 The macro bench is a functional run with a 20 ns largest step and strobes Q at the 4.0 ns read-access limit; the
-timing figures come from the access and write benches at a 10 ps step. The same deck at tt with a 0.1 ns largest
-step (`python3 tools/gen_macro_bench.py --fine build/try/macro_fine 0.1` and `signoff sim
-build/try/macro_fine/macro_fine.toml macro_fine --corner tt --samples 0`, outside CI, on the extracted slices, in
-the work tree of commit 9362bf4) agrees with the CI run:
+timing figures come from the access bench at a 10 ps step and the write bench at a 25 ps largest step. The same
+deck at tt with a 0.1 ns largest step (`python3 tools/gen_macro_bench.py --fine build/try/macro_fine 0.1` and
+`signoff sim build/try/macro_fine/macro_fine.toml macro_fine --corner tt --samples 0`, outside CI, on the extracted
+slices, in the work tree of commit 9362bf4) agrees with the CI run:
 
 | Figure at tt | 20 ns step (CI run) | 0.1 ns step |
 | --- | --- | --- |
@@ -124,7 +126,9 @@ the work tree of commit 9362bf4) agrees with the CI run:
 | time points, CPU s | 8,632, 1,781 | 22,664, 2,525 |
 
 The active current differs by 0.3%, under the 3% at which CI would take the finer step. The coarse step does
-misplace the slow recovery of VG in the second sleep, which no row judges.
+misplace the slow recovery of VG in the second sleep, which no row judges. The macro deck has since taken bypass,
+which moved the active current at tt by 0.02 uA and the settled sleep current of the macro alone by up to 28 nA
+(Design failures, Bypass in the whole-macro decks).
 
 ## Read path
 
@@ -203,52 +207,66 @@ these figures is in Plan of the leaner periphery.
 
 CPU seconds are those that every run printed (cpu_s), and peak memory the largest resident set of a run
 (peak_mem_mb), both printed by each bench. For a command bench that runs several decks, the command's own total is
-counted. The figures are from the clean-clone `.ci/run` of commit 267a34e (138 minutes of wall time on 8 cores, at
-most four runs at once). The last column is the clean-clone run of commit 23dc26e, whose circuits and decks are the
-same, on the same kind of machine.
+counted. The figures are from the clean-clone `.ci/run` of commit d443f25: 76 minutes of wall time on 8 cores, with
+eight runs at once. The last column is the clean-clone run of commit fe61275, whose decks are those of commit
+23dc26e, on the same kind of machine with four runs at once: 145 minutes, and CI stopped that revision at its 120
+minutes (Design failures, A CI run past its time).
 
-| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, 23dc26e |
+| Configuration and bench | Runs | CPU s a run | CPU minutes | Peak memory | CPU minutes, fe61275 |
 | --- | --- | --- | --- | --- | --- |
-| riegroundsram macro (with the controller's current) | 7 | 1,875 to 1,974 | 224.0 | 2,360 MB | 123.0 |
-| riegroundsram bist_cosim | 2 | 2,628 (tt), 2,744 (ss) | 89.5 | 2,363 MB | 57.1 |
-| riegroundsram write | 205 | 11.7 to 31.2 | 76.6 | 346 MB | 32.3 |
-| riegroundsram access (with the model's read-path benches) | 5 | 257 to 299 | 22.8 | 1,488 MB | 12.4 |
-| riegroundsram powerup | 3 | 175 to 199 | 9.4 | 2,359 MB | 5.7 |
-| riegroundsram snm | 80 | 2.9 to 7.0 | 5.8 | 107 MB | 3.7 |
-| riegroundsram bist_model | 1 | 184 | 3.1 | 664 MB | 1.8 |
-| riegroundsram planted fault, fail register (bist_model) | 1 | 181 | 3.0 | 664 MB | 1.7 |
-| riegroundsram bist_flow | 1 | 114 | 1.9 | 579 MB | 1.3 |
-| riegroundsram sense | 40 | 1.3 to 2.1 | 1.3 | 45 MB | 0.7 |
-| riegroundsram planted fault, sense input (sense) | 40 | 1.3 to 2.0 | 1.1 | 45 MB | 0.7 |
-| riegroundsram write_tm | 5 | 10.3 to 20.8 | 1.3 | 346 MB | 0.8 |
+| riegroundsram macro (with the controller's current) | 7 | 1,562 to 1,675 | 188.7 | 2,360 MB | 208.6 |
+| riegroundsram bist_cosim | 2 | 1,928 (tt), 2,020 (ss) | 65.8 | 2,361 MB | 105.7 |
+| riegroundsram write | 205 | 7.2 to 18.6 | 48.0 | 346 MB | 97.0 |
+| riegroundsram access (with the model's read-path benches) | 5 | 275 to 303 | 24.2 | 1,488 MB | 21.4 |
+| riegroundsram powerup | 3 | 168 to 212 | 9.4 | 2,359 MB | 11.7 |
+| riegroundsram snm | 80 | 3.1 to 7.2 | 6.3 | 106 MB | 6.1 |
+| riegroundsram planted fault, fail register (bist_model) | 1 | 226 | 3.8 | 664 MB | 3.4 |
+| riegroundsram bist_model | 1 | 208 | 3.5 | 665 MB | 3.9 |
+| riegroundsram bist_flow | 1 | 123 | 2.0 | 579 MB | 2.2 |
+| riegroundsram planted fault, sense input (sense) | 40 | 1.4 to 2.2 | 1.3 | 45 MB | 1.2 |
+| riegroundsram write_tm | 5 | 11.5 to 15.6 | 1.1 | 346 MB | 1.9 |
+| riegroundsram sense | 40 | 1.2 to 2.0 | 1.0 | 45 MB | 1.2 |
 | riegroundsram bist_reset | 1 | 0.2 | 0.0 | 14 MB | 0.0 |
-| rgs_column slice_write | 5 | 31.8 to 36.9 | 2.9 | 370 MB | 0.9 |
-| rgs_column planted circuit fault (slice_write) | 5 | 24.0 to 30.5 | 2.3 | 370 MB | 0.8 |
-| rgs_footer footer_wake | 5 | 17.8 to 23.1 | 1.7 | 572 MB | 0.6 |
-| all | 406 | | 446.7 | | 243.6 |
+| rgs_column planted circuit fault (slice_write) | 5 | 23.0 to 30.2 | 2.3 | 370 MB | 2.8 |
+| rgs_column slice_write | 5 | 21.1 to 32.3 | 2.2 | 370 MB | 1.9 |
+| rgs_footer footer_wake | 5 | 14.8 to 20.4 | 1.4 | 572 MB | 1.7 |
+| all | 406 | | 361.0 | | 470.7 |
 
-The two runs simulate the same decks and print the same figures (375.877 uA of active current at tt in both), and
-their peak memory agrees within 1 MB bench by bench, yet every bench took 1.4 to 3.3 times the CPU time in the later run, 1.8
-times in sum. The cause was not measured. Neither the design nor the decks changed between them. The clean-clone run
-of commit 50b5511, the design before the leaner periphery, summed 217.7 on the machine of the 23dc26e run. The
-target is 180 CPU minutes, so that two cores finish within CI's 120 minutes; both runs miss it, and the 138
-minutes of wall time of the later run exceed CI's limit even on 8 cores. No lever on the cost was tried since
-commit 23dc26e; the simulator options of the functional runs (bypass=1 cut the macro deck's transient by 21% in
-the measurement of the kit notes) are the next, each to be shown harmless by a kept comparison run.
+The levers of commit d443f25, each with its comparison run in Design failures:
+
+- The write and TM decks take a 25 ps largest step. Their 10 ps print step had held every step to 10 ps (A write
+  deck held to 10 ps steps); the write bench went from 97.0 to 48.0 CPU minutes.
+- The macro deck and the co-simulation take bypass, and the co-simulation, which its two flags alone judge, twice
+  the trtol (Bypass in the whole-macro decks). The co-simulation went from 105.7 to 65.8 CPU minutes; the macro
+  runs gained less, 208.6 to 188.7, with eight at once against four.
+- The Makefile runs as many runs at once as the cores and the free memory allow at 2.6 GB a run, eight on this
+  machine, where it had allowed four. A run takes more CPU time among many, but signoff starts the runs in the
+  order of the specification's rows, so the two co-simulations start only after the write bench's 205 runs and
+  end the macro configuration, and the sooner they start, the sooner CI ends. In this run they started 34 minutes
+  into the macro configuration and ran 32 and 34 minutes; the whole configuration took 71 minutes, and the builds,
+  the tests and the two drawn blocks' configurations the first 5.
+
+The whole of CI is still over the target of 180 CPU minutes, which two cores would need to finish within CI's 120
+(pending). The same decks take very different CPU time from one run to the next on machines of this kind: the tt
+write deck of commit fe61275 took 23.7 CPU s alone and 17 to 30 s with seven others, while each of the write
+bench's runs took 8.0 to 13.5 s in the 23dc26e run. The seven whole-macro runs, the two co-simulations and the
+write bench's 205 runs are the sequences that the rows ask for; the levers left are the macro deck's trtol and the
+access deck's step, both measured and not taken because they move figures that rows judge (Design failures, Bypass
+in the whole-macro decks; the access deck at a 50 ps largest step read 9 to 15 ps later at ss, in scratch copies of
+the fe61275 run's decks).
 
 DRC, LVS, extraction and the builds (netlists, layouts, the Verilated controller and the controller's stock flow,
 about 80 CPU s) print no cpu_s.
 
-Levers used in earlier revisions: `set xtrtol=7` in every deck that places rgs_macro, because ngspice cuts trtol to
-1 once XSPICE bridges are in the circuit, which doubled the macro deck's time points (Design failures, Time points
-doubled by the bridges); the cocotb bench takes only the model's timing and write parameters at each corner, not
-its mismatch sensitivities (290 to 87 CPU s); the controller's share of the macro's current comes from a run of its
-122 kit cells alone, without their nets' capacitance (51 CPU s a corner), rather than from the whole macro; the
-access bench runs only the model's read path (about 9 CPU s a corner). Not tried: bypass=1 on the co-simulation,
-which cut the macro deck's transient by 21% in the measurement of the kit notes but moved its settled sleep
-current, and which no kept comparison run shows harmless for bist_cosim. Earlier levers and the settings measured
-and not taken are in doc/failures.rst (The cost of CI, An operating point that cost 200 s, The second sleep, the
-sleep current and the cost a cycle, and Presets that cost 90 s, and the settings that were tried).
+Levers used in earlier revisions: `set xtrtol=7` in every deck that places rgs_macro (14 in the co-simulation since
+commit d443f25), because ngspice cuts trtol to 1 once XSPICE bridges are in the circuit, which doubled the macro
+deck's time points (Design failures, Time points doubled by the bridges); the cocotb bench takes only the model's
+timing and write parameters at each corner, not its mismatch sensitivities (290 to 87 CPU s); the controller's
+share of the macro's current comes from a run of its 122 kit cells alone, without their nets' capacitance (51 CPU s
+a corner), rather than from the whole macro; the access bench runs only the model's read path (about 9 CPU s a
+corner). Earlier levers and the settings measured and not taken are in doc/failures.rst (The cost of CI, An
+operating point that cost 200 s, The second sleep, the sleep current and the cost a cycle, and Presets that cost 90
+s, and the settings that were tried).
 
 ## Observations
 
